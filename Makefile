@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics sim crossings test check clean
+.PHONY: all netlists sim diag crossings test check clean
 
 all: netlists
 
@@ -20,11 +20,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-schematics:
-	for cell in $(CELLS); do $(PYTHON) xschem/gen/$$cell.py || exit 1; done
-
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# device-level prints (vdsat, gds) on the schematic, never part of a row
+diag: netlists
+	signoff sim benches/diag/diag.toml $(BENCH) --corner $(CORNER) --schematic
 
 # Crossings that the locked corners leave out, run once outside CI; --at moves only the temperature
 # of a locked corner, so ss and ff with typical passives are not reachable this way.

@@ -1,8 +1,5 @@
-import filecmp
 import os
 import re
-import subprocess
-import sys
 
 import pytest
 
@@ -14,14 +11,6 @@ PORTS = {
     "cmfb_amp": "vdd vss senp senn vref cmc vbn vbp pd pdb",
     "sf_buffer": "vdd vss inp inn outp outn vbn pd",
 }
-
-
-@pytest.mark.parametrize("cell", sorted(PORTS))
-def test_committed_schematic_is_the_generator_output(cell, tmp_path):
-    subprocess.run([sys.executable, os.path.join(ROOT, "xschem", "gen", f"{cell}.py"), str(tmp_path)], check=True)
-    for suffix in (".sch", ".sym"):
-        assert filecmp.cmp(tmp_path / f"{cell}{suffix}", os.path.join(ROOT, "xschem", f"{cell}{suffix}"),
-                           shallow=False), f"xschem/{cell}{suffix} differs from its generator"
 
 
 @pytest.mark.parametrize("cell", sorted(PORTS))
