@@ -8,10 +8,13 @@ CORNER ?= tt
 PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists sim diag crossings test check clean
+.PHONY: all netlists layout sim diag crossings test check clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +22,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# each script draws its cell and writes CELL.gds into the folder it runs in
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
