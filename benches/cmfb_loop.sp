@@ -11,7 +11,7 @@ vsp sp 0 {vcm}
 vsn sn 0 {vcm}
 rsp sp inp 500
 rsn sn inn 500
-xdut vdd vss inp inn outp outn pd cmc1a cmc1l cmc2a cmc2l gmc_lpf2_core
+xdut vdd vss inp inn outp outn pd cmc1a cmc1l cmc2a cmc2l vdd gmc_lpf2_core
 clp outp 0 1p
 cln outn 0 1p
 

@@ -2,10 +2,11 @@
 
 * Core: both integrators, their capacitors and CM loops, the buffer, the bias and the input CM divider.
 * Each integrator's cmc net comes out twice (amplifier side, load side) so a bench can open the loop.
-.subckt gmc_lpf2_core vdd vss inp inn outp outn pd cmc1_amp cmc1_load cmc2_amp cmc2_load
+* The bias cell has its own supply pin, so a bench can read the reference through a port current.
+.subckt gmc_lpf2_core vdd vss inp inn outp outn pd cmc1_amp cmc1_load cmc2_amp cmc2_load vdd_bias
 
 * bias
-xbias vdd vss pd pdb vbn vbp cgm_bias
+xbias vdd_bias vss pd pdb vbn vbp cgm_bias
 
 * input CM sense, 2 x 94 kohm: loads the 1 kohm source by 0.5%, carries no supply current
 xrcmp inp vref vss sky130_fd_pr__res_high_po_0p69 W=0.69 L=200
@@ -61,5 +62,5 @@ cw_cmc2l cmc2_load vss 10f
 
 * The macro: the core with both CM loops closed
 .subckt gmc_lpf2 inp inn outp outn pd vdd vss
-xcore vdd vss inp inn outp outn pd cmc1 cmc1 cmc2 cmc2 gmc_lpf2_core
+xcore vdd vss inp inn outp outn pd cmc1 cmc1 cmc2 cmc2 vdd gmc_lpf2_core
 .ends gmc_lpf2
