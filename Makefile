@@ -6,13 +6,14 @@ CONFIG := signoff/gmc_lpf2.toml
 BENCH ?= hd3
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout sim diag crossings test check clean
+.PHONY: all netlists layout pictures sim diag crossings test check clean
 
 all: netlists layout
 
@@ -31,8 +32,17 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
-sim: netlists
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+# a row bench runs from the configuration, a block bench from the diagnostic one
+sim: netlists layout
+	@if grep -q '^name = "$(BENCH)"' $(CONFIG); then \
+	  signoff sim $(CONFIG) $(BENCH) --corner $(CORNER); \
+	else \
+	  signoff sim benches/diag/diag.toml $(BENCH) --corner $(CORNER) --schematic; \
+	fi
+
+# layout pictures for the docs, written from the GDS by tools/layout_png.py
+pictures: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) tools/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # device-level prints (vdsat, gds) on the schematic, never part of a row
 diag: netlists
