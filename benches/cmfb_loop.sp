@@ -26,21 +26,24 @@ op
 let idd_op_ua = -i(vdd) * 1e6
 print idd_op_ua
 
+* The sweeps start at 0.01 Hz because cmfb_amp integrates below its zero, and the loop phase
+* returns to its DC value only below a few hertz.
+
 * node-1 loop: voltage injection, then current injection
 alter vinj1 acmag = 1
-ac dec 40 10 1g
+ac dec 40 0.01 1g
 let tv1 = -v(cmc1a) / v(cmc1l)
 alter vinj1 acmag = 0
 alter iinj1 acmag = 1
-ac dec 40 10 1g
+ac dec 40 0.01 1g
 let tv1 = ac1.tv1
 let i1 = -i(vinj1)
 let ti1 = (1 - i1) / i1
 let t_int = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
 let mag_int = db(t_int)
 let ph_int = 180 / pi * cph(t_int)
-meas ac dc_gain_int_db find mag_int at=10
-meas ac phase0_int find ph_int at=10
+meas ac dc_gain_int_db find mag_int at=0.01
+meas ac phase0_int find ph_int at=0.01
 meas ac fc_int when mag_int=0 fall=1
 meas ac phase_int find ph_int at=fc_int
 
@@ -54,19 +57,19 @@ alter iinj1 acmag = 0
 
 * output loop
 alter vinj2 acmag = 1
-ac dec 40 10 1g
+ac dec 40 0.01 1g
 let tv2 = -v(cmc2a) / v(cmc2l)
 alter vinj2 acmag = 0
 alter iinj2 acmag = 1
-ac dec 40 10 1g
+ac dec 40 0.01 1g
 let tv2 = ac3.tv2
 let i2 = -i(vinj2)
 let ti2 = (1 - i2) / i2
 let t_out = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
 let mag_out = db(t_out)
 let ph_out = 180 / pi * cph(t_out)
-meas ac dc_gain_out_db find mag_out at=10
-meas ac phase0_out find ph_out at=10
+meas ac dc_gain_out_db find mag_out at=0.01
+meas ac phase0_out find ph_out at=0.01
 meas ac fc_out when mag_out=0 fall=1
 meas ac phase_out find ph_out at=fc_out
 if abs(phase0_out) < 30

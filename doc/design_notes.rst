@@ -118,3 +118,117 @@ those. A measure made in one AC plot is not visible from the next, so the cmfb_l
 loop's figures before it runs the next loop. A deck parameter named ``ln`` is read as the
 logarithm and breaks the kit's subcircuits, and ``.if`` in a deck upsets the kit's parameter
 parsing, so neither is used.
+
+The folded CMFB amplifier
+-------------------------
+
+cmfb_amp is now the folded amplifier of the plan. Two lvt pairs (senp against vref over tail_a,
+senn against vref over tail_b) fold into a PMOS-cascoded branch. The sense drains meet at fx and the
+vref drains at fy. A wide-swing NMOS mirror below turns the two branches into one output, cmc. When
+the sensed CM rises, the sense side takes more current out of fx, the mirror sinks less and cmc
+rises, which cuts the controlled loads of the gm_cells. So the loop is negative.
+
+A high DC gain and a low gain at the crossover are both needed, because the loop already holds one
+integrator (C1 or C2 with its cascoded loads). We get both from MPY, the fy source. Its gate (gs)
+sits on vbp through RZ (4 x 0.35/48.5 res_high_po) and on cmc through CZ (32 x 32 um MIM). Below the
+zero of RZ and CZ (about 0.45 MHz), MPY is a vbp current source like MPX, the output is cascoded and
+the amplifier gains about 50 dB. Above it, MPY acts as a diode on cmc through MCY, so the gain falls
+to 2 gm(pair) / gm(MPY), about 0.6, and the cmc pole (gm of MPY over the gate load of the four cmc
+devices) stays far above the crossover. In PD both ends of CZ are at vdd (cmc through MPD, gs with
+vbp), and in operation gs and cmc differ by a few millivolts. CZ therefore holds nearly the same
+charge asleep and awake, and the wake-up sees no slow settling from it.
+
+Every branch takes its current from a vbn or vbp device (the tails and the cascode bias are quarter
+units), so every path stops at an off device in PD and MPD holds cmc at vdd. The pd pin is not used.
+The cascode bias diodes share the length of the devices they bias, MBP with MCX and MCY (0.7 um),
+and MBN gives the mirror 0.15 V over Vdsat. The amplifier draws 19.3 uA from vdd at tt, measured
+by ``signoff sim benches/diag/diag.toml cmfb_amp_dc --corner tt --schematic``, which gives also:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (cmfb_amp_dc, tt, schematic)
+     - Value
+   * - DC gain from the sensed CM to cmc, largest slope
+     - 53.3 dB
+   * - Gain at 1 Hz, small signal at the balance point
+     - 50.3 dB
+   * - Gain at 5 MHz
+     - -4.1 dB
+   * - Sensed CM at which cmc reaches vbp, less vref
+     - 1.24 mV
+   * - Current from vdd
+     - 19.3 uA
+
+Both loops, from ``signoff sim signoff/gmc_lpf2.toml cmfb_loop --corner C`` on the schematic, and
+the CM levels from the hd3 bench (print outcm_mv, n1cm_mv) of the same configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Node-1 loop: DC gain, crossover, margin
+     - Output loop: DC gain, crossover, margin
+     - Output CM
+   * - tt
+     - 105.2 dB, 2.33 MHz, 76.8 deg
+     - 78.3 dB, 4.08 MHz, 73.0 deg
+     - 901.2 mV
+   * - ss_cold
+     - 102.5 dB, 1.42 MHz, 78.8 deg
+     - 78.3 dB, 2.57 MHz, 81.3 deg
+     - 900.4 mV
+   * - ff_hot
+     - 98.8 dB, 3.49 MHz, 72.2 deg
+     - 70.0 dB, 5.83 MHz, 66.6 deg
+     - 901.9 mV
+   * - ss_cold_lowrc
+     - 104.0 dB, 2.60 MHz, 75.6 deg
+     - 76.7 dB, 4.43 MHz, 75.9 deg
+     - 900.1 mV
+   * - ff_hot_highrc
+     - 94.3 dB, 1.91 MHz, 77.8 deg
+     - 71.0 dB, 3.29 MHz, 73.8 deg
+     - 901.7 mV
+
+The output loop had 27 to 30 dB of DC gain with the old two-pair amplifier. Node 1 sits within
+0.1 mV of the output CM at every corner in the same runs. The least Vds - Vdsat over the tone of
+the tails, sources, cascodes and mirror of both amplifiers is 52 mV, on MPY at ff_hot_highrc
+(``signoff sim benches/diag/diag.toml cmfb_headroom --corner ff_hot_highrc --schematic``).
+
+A high-gain amplifier alone cannot close these loops
+----------------------------------------------------
+
+Our first idea was a plain folded cascode with its dominant pole at cmc. The node-1 loop then has
+two integrators and little margin. In a scratch copy of the cmfb_loop deck (tt, schematic) with a
+linear stand-in for cmfb_amp, a gain of 1 above a series 10 kohm and 5 pF on cmc gave only 43
+degrees, and the same zero placed low enough for 62 degrees asked for 20 to 40 pF. The zero had to
+move to a high-impedance node, which is why CZ couples cmc to the gate of MPY and RZ isolates that
+gate from vbp. CZ is then 2 pF.
+
+PMOS cascode pressed at the fast corners
+----------------------------------------
+
+With the cascodes and their 0.42 um vcp diode both 1 um long, the folding cascode MCY kept only
+24 mV over Vdsat at ff_hot, and a 0.5 um cascode under the same diode went 47 mV into triode (scratch
+operating-point deck of the filter, schematic). Shorter devices put vcp lower at the fast corners,
+but only when the diode shares the cascode's length. Both are now 0.7 um long, and the least margin
+over the tone is 83 mV on the cascodes and 52 mV on the sources at the five corners (cmfb_headroom
+diagnostic deck).
+
+Loop phase read inside the amplifier's integrating range
+--------------------------------------------------------
+
+With the new amplifier the cmfb_loop deck gave no node-1 margin at tt, because its phase at 10 Hz
+was -45.8 degrees and the sign guard wants 30 degrees at most (``signoff sim signoff/gmc_lpf2.toml
+cmfb_loop --corner tt``, schematic). Below the zero the amplifier integrates down to a few hertz.
+The sweeps now start at 0.01 Hz, where the phase is -0.06 degrees at tt, and the DC gains are read
+there.
+
+Larger sense pairs tried for the CM spread
+------------------------------------------
+
+``signoff sim signoff/gmc_lpf2.toml offset --corner tt --samples 30`` gives an output CM spread of
+6.46 mV (sigma) with the 2/1 sense devices, against 11 mV before. Sense devices of 4/2 gave 5.24 mV
+but cost 3.5 degrees of output-loop margin at ff_hot (66.6 to 63.1, cmfb_loop, schematic), because
+the larger gates load the outputs and slow the pair. We kept 2/1.
