@@ -126,23 +126,22 @@ cmfb_amp is now the folded amplifier of the plan. Two lvt pairs (senp against vr
 senn against vref over tail_b) fold into a PMOS-cascoded branch. The sense drains meet at fx and the
 vref drains at fy. A wide-swing NMOS mirror below turns the two branches into one output, cmc. When
 the sensed CM rises, the sense side takes more current out of fx, the mirror sinks less and cmc
-rises, which cuts the controlled loads of the gm_cells. So the loop is negative.
+rises, which weakens the controlled loads of the gm_cells. The loop is therefore negative.
 
-A high DC gain and a low gain at the crossover are both needed, because the loop already holds one
+A high DC gain and a low gain at the crossover are both needed, because each loop already holds one
 integrator (C1 or C2 with its cascoded loads). We get both from MPY, the fy source. Its gate (gs)
-sits on vbp through RZ (4 x 0.35/48.5 res_high_po) and on cmc through CZ (32 x 32 um MIM). Below the
-zero of RZ and CZ (about 0.45 MHz), MPY is a vbp current source like MPX, the output is cascoded and
-the amplifier gains about 50 dB. Above it, MPY acts as a diode on cmc through MCY, so the gain falls
-to 2 gm(pair) / gm(MPY), about 0.6, and the cmc pole (gm of MPY over the gate load of the four cmc
-devices) stays far above the crossover. In PD both ends of CZ are at vdd (cmc through MPD, gs with
-vbp), and in operation gs and cmc differ by a few millivolts. CZ therefore holds nearly the same
-charge asleep and awake, and the wake-up sees no slow settling from it.
+sits on vbp through RZ (4 x 0.35/48.5 res_high_po, about 180 kohm) and on cmc through CZ (a 30 x 30
+um MIM, 1.8 pF). Below the zero of RZ and CZ, near 0.5 MHz, MPY is a vbp source like MPX, the
+output is cascoded and the amplifier gains about 50 dB. Above it, MPY acts as a diode on cmc through
+MCY, so the gain falls to 2 gm(pair) / gm(MPY), about 0.6. The cmc pole (gm of MPY over the gate
+load of the four cmc devices) then stays far above the crossover. In PD both ends of CZ sit at vdd
+(cmc through MPD, gs with vbp), and awake they differ by a few millivolts.
 
 Every branch takes its current from a vbn or vbp device (the tails and the cascode bias are quarter
 units), so every path stops at an off device in PD and MPD holds cmc at vdd. The pd pin is not used.
-The cascode bias diodes share the length of the devices they bias, MBP with MCX and MCY (0.7 um),
-and MBN gives the mirror 0.15 V over Vdsat. The amplifier draws 19.3 uA from vdd at tt, measured
-by ``signoff sim benches/diag/diag.toml cmfb_amp_dc --corner tt --schematic``, which gives also:
+The vcp diode MBP shares the 0.7 um length of the cascodes it biases, and MBN gives the mirror
+0.15 V over Vdsat. ``signoff sim benches/diag/diag.toml cmfb_amp_dc --corner tt --schematic``
+gives the amplifier alone, biased by cgm_bias and loaded by two gm_cells:
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +159,8 @@ by ``signoff sim benches/diag/diag.toml cmfb_amp_dc --corner tt --schematic``, w
    * - Current from vdd
      - 19.3 uA
 
-Both loops, from ``signoff sim signoff/gmc_lpf2.toml cmfb_loop --corner C`` on the schematic, and
-the CM levels from the hd3 bench (print outcm_mv, n1cm_mv) of the same configuration:
+Both loops come from ``signoff sim signoff/gmc_lpf2.toml cmfb_loop --corner C`` on the schematic,
+and the output CM from the hd3 bench (print outcm_mv) of the same configuration:
 
 .. list-table::
    :header-rows: 1
@@ -171,30 +170,71 @@ the CM levels from the hd3 bench (print outcm_mv, n1cm_mv) of the same configura
      - Output loop: DC gain, crossover, margin
      - Output CM
    * - tt
-     - 105.2 dB, 2.33 MHz, 76.8 deg
-     - 78.3 dB, 4.08 MHz, 73.0 deg
+     - 105.2 dB, 2.35 MHz, 75.5 deg
+     - 78.3 dB, 4.10 MHz, 72.1 deg
      - 901.2 mV
    * - ss_cold
-     - 102.5 dB, 1.42 MHz, 78.8 deg
-     - 78.3 dB, 2.57 MHz, 81.3 deg
+     - 102.5 dB, 1.44 MHz, 77.2 deg
+     - 78.3 dB, 2.58 MHz, 80.3 deg
      - 900.4 mV
    * - ff_hot
-     - 98.8 dB, 3.49 MHz, 72.2 deg
-     - 70.0 dB, 5.83 MHz, 66.6 deg
+     - 98.8 dB, 3.52 MHz, 71.1 deg
+     - 70.0 dB, 5.86 MHz, 65.8 deg
      - 901.9 mV
    * - ss_cold_lowrc
-     - 104.0 dB, 2.60 MHz, 75.6 deg
-     - 76.7 dB, 4.43 MHz, 75.9 deg
+     - 104.0 dB, 2.63 MHz, 74.1 deg
+     - 76.7 dB, 4.46 MHz, 74.8 deg
      - 900.1 mV
    * - ff_hot_highrc
-     - 94.3 dB, 1.91 MHz, 77.8 deg
-     - 71.0 dB, 3.29 MHz, 73.8 deg
+     - 94.3 dB, 1.93 MHz, 76.7 deg
+     - 71.0 dB, 3.31 MHz, 73.0 deg
      - 901.7 mV
 
 The output loop had 27 to 30 dB of DC gain with the old two-pair amplifier. Node 1 sits within
-0.1 mV of the output CM at every corner in the same runs. The least Vds - Vdsat over the tone of
-the tails, sources, cascodes and mirror of both amplifiers is 52 mV, on MPY at ff_hot_highrc
+0.1 mV of the output CM at every corner in the same hd3 runs. The least Vds - Vdsat over the tone
+of the tails, sources, cascodes and mirror of both amplifiers is 52 mV, on MPY at ff_hot_highrc
 (``signoff sim benches/diag/diag.toml cmfb_headroom --corner ff_hot_highrc --schematic``).
+
+The drawn cell
+--------------
+
+layout/cmfb_amp.tcl places the kit's generated devices in four rows beside a channel of met3
+verticals, one per net. From the bottom, the rows hold the sense pairs between two dummies
+(DUML, MSA, MRA, MRB, MSB, DUMR, common-centroid for the sense and the reference devices) with the
+tails and the bias sinks, then the output mirror and its cascodes, then the folding cascodes with
+MBP and MPD, then the folding sources with MBNP. Each of MPX, MPY, MCX, MCY, MNBX, MNBY, MNCX and
+MNCY is split in two fingers and placed X Y Y X. Every device keeps its generated guard ring, and
+neighbours share the ring between them. Sources on vdd or vss go straight to their ring, and a met1
+rail runs along the rings of each row. RZ stands in four segments beside the channel, and CZ sits
+at the left, its met3 bottom plate joined to the cmc vertical and its top plate led over met4 to
+gs. ``signoff run signoff/cmfb_amp.toml`` ends in SIGNOFF PASS (KLayout and Magic DRC clean, LVS
+matched, 4327 um2).
+
+With cmfb_amp extracted and the other leaves on their schematics, a scratch copy of
+signoff/gmc_lpf2.toml with the cmfb_amp layout key gives (``signoff sim CONFIG cmfb_loop --corner
+C``; the output-loop column equals the cmfb_pm_out row of the cmfb_amp run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Node-1 loop: crossover, margin
+     - Output loop: crossover, margin
+   * - tt
+     - 2.36 MHz, 74.8 deg
+     - 4.12 MHz, 70.3 deg
+   * - ss_cold
+     - 1.46 MHz, 77.0 deg
+     - 2.62 MHz, 78.7 deg
+   * - ff_hot
+     - 3.53 MHz, 70.0 deg
+     - 5.85 MHz, 63.8 deg
+   * - ss_cold_lowrc
+     - 2.66 MHz, 73.5 deg
+     - 4.50 MHz, 72.9 deg
+   * - ff_hot_highrc
+     - 1.93 MHz, 75.9 deg
+     - 3.31 MHz, 71.3 deg
 
 A high-gain amplifier alone cannot close these loops
 ----------------------------------------------------
@@ -204,7 +244,7 @@ two integrators and little margin. In a scratch copy of the cmfb_loop deck (tt, 
 linear stand-in for cmfb_amp, a gain of 1 above a series 10 kohm and 5 pF on cmc gave only 43
 degrees, and the same zero placed low enough for 62 degrees asked for 20 to 40 pF. The zero had to
 move to a high-impedance node, which is why CZ couples cmc to the gate of MPY and RZ isolates that
-gate from vbp. CZ is then 2 pF.
+gate from vbp.
 
 PMOS cascode pressed at the fast corners
 ----------------------------------------
@@ -222,13 +262,36 @@ Loop phase read inside the amplifier's integrating range
 With the new amplifier the cmfb_loop deck gave no node-1 margin at tt, because its phase at 10 Hz
 was -45.8 degrees and the sign guard wants 30 degrees at most (``signoff sim signoff/gmc_lpf2.toml
 cmfb_loop --corner tt``, schematic). Below the zero the amplifier integrates down to a few hertz.
-The sweeps now start at 0.01 Hz, where the phase is -0.06 degrees at tt, and the DC gains are read
+The sweeps now start at 0.01 Hz, where the phase is -0.05 degrees at tt, and the DC gains are read
 there.
+
+MIM unit too large for the generator
+------------------------------------
+
+CZ was first 32 x 32 um, but the kit's cap_mim_m3_1 generator draws at most 30 um a side, and LVS
+then found 900 um2 in the layout against 1024 in the schematic. CZ is now 30 x 30 um. The zero moved
+from about 0.45 to 0.5 MHz, and the schematic margins fell by 1.6 degrees at most (cmfb_loop, five
+corners).
+
+Wake-up slowed by the zero
+--------------------------
+
+The wake bench now reads 0.78 us at tt and 1.21 us at ss_cold on the schematic (0.50 to 1.21 us
+over the five corners, and 1.02 us at most over the recorded temperature crossings), where the old
+amplifier gave 0.24 to 0.43 us in CI. In a scratch copy of the wake deck (tt, schematic), node 1
+starts from 1.79 V in PD, falls to 0.89 V and overshoots to 1.24 V within 0.2 us of PD falling.
+During that excursion gs runs up to 73 mV away from vbp, so RZ moves the charge on CZ, and the
+integrator then relaxes with RZ CZ, about 0.3 us. The output CM is still 15 mV off 0.6 us after PD
+falls, which the 10 mV wake criterion counts. A smaller CZ shortens the tail (24 x 24 um gave
+0.66 us at tt and 0.99 us at ss_cold) but cut the output-loop margin at ff_hot to 62.2 degrees
+(20 x 20 um: 58.3), and a longer RZ slowed the wake-up. We kept 30 x 30 um. The row holds with
+0.79 us to spare, and with cmfb_amp extracted ss_cold reads 1.24 us (scratch configuration above).
+A gentler bias start-up would shrink the excursion that the integrator stores.
 
 Larger sense pairs tried for the CM spread
 ------------------------------------------
 
 ``signoff sim signoff/gmc_lpf2.toml offset --corner tt --samples 30`` gives an output CM spread of
 6.46 mV (sigma) with the 2/1 sense devices, against 11 mV before. Sense devices of 4/2 gave 5.24 mV
-but cost 3.5 degrees of output-loop margin at ff_hot (66.6 to 63.1, cmfb_loop, schematic), because
-the larger gates load the outputs and slow the pair. We kept 2/1.
+but cost 3.5 degrees of output-loop margin at ff_hot (66.6 to 63.1, cmfb_loop, schematic, with CZ
+still 32 x 32 um), because the larger gates load the outputs and slow the pair. We kept 2/1.

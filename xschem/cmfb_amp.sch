@@ -164,9 +164,9 @@ C {lab_pin.sym} 1320 -300 0 1 {name=l42 lab=vdd}
 N 1320 -270 1320 -100 {lab=cmc}
 T {1/0.35: cmc to vdd in PD,} 1180 -250 0 0 0.2 0.2 {}
 T {pA of leakage when off} 1180 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -150 0 0 {name=CZ model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -150 0 0 {name=CZ model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 1500 -120 1500 -100 {lab=cmc}
-T {32x32 MIM, 2 pF: bottom plate on cmc} 1540 -160 0 0 0.2 0.2 {}
+T {30x30 MIM, 1.8 pF, the largest unit: bottom plate on cmc} 1540 -160 0 0 0.2 0.2 {}
 N 1500 -180 1500 -190 {lab=gs}
 N 1500 -190 1500 -200 {lab=gs}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -230 0 0 {name=RZ4 L=48.5 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -182,7 +182,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -470 0 0 {name=RZ1 L=48.5 model=res_h
 C {lab_pin.sym} 1480 -470 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1500 -500 0 1 {name=l47 lab=vbp}
 T {4 x 0.35/48.5 high-po, 180 kohm: with CZ,} 1540 -380 0 0 0.2 0.2 {}
-T {a zero at 0.45 MHz, well under both crossovers} 1540 -360 0 0 0.2 0.2 {}
+T {a zero near 0.5 MHz, well under both crossovers} 1540 -360 0 0 0.2 0.2 {}
 N 1500 -190 1440 -190 {lab=gs}
 N 1440 -190 1440 -560 {lab=gs}
 N 1440 -560 940 -560 {lab=gs}

@@ -1,0 +1,392 @@
+# cmfb_amp layout: kit device generators, hand-placed, wired with box and paint
+drc off
+snap internal
+
+# start from an empty cell even if an older cmfb_amp.mag is lying in the folder
+file delete -force cmfb_amp.mag
+load cmfb_amp
+
+# geometry helpers, in um
+proc f {value} { return [format %.3f $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [f [expr {min($x1, $x2)}]]um [f [expr {min($y1, $y2)}]]um [f [expr {max($x1, $x2)}]]um [f [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc via1 {x y} { rect m2contact [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
+proc via2 {x y} { rect m3contact [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+proc via3 {x y} { rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+
+# li to met1, with met1 0.06 um past the cut on every side
+proc mcon {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+proc label_at {name layer x y} {
+    box [f $x]um [f $y]um [f $x]um [f $y]um
+    label $name n $layer
+}
+
+# devices, placed by their centre
+array set device {}
+
+proc place {name model w l cx cy} {
+    global device
+    box 0 0 0 0
+    set params [sky130::sky130_fd_pr__${model}_defaults]
+    dict set params w $w
+    dict set params l $l
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    # internal units are 5 nm
+    set llx [expr {$cx - ($x2 - $x1) / 400.0}]
+    set lly [expr {$cy - ($y2 - $y1) / 400.0}]
+    move to [f $llx]um [f $lly]um
+    select clear
+    set device($name) [list [string index $model 0] $cx $cy $w $l]
+}
+
+proc geometry {name} { global device; return $device($name) }
+
+# x of the source or drain strip, side L or R
+proc sdx {name side} {
+    lassign [geometry $name] kind cx cy w l
+    set offset [expr {$l / 2.0 + 0.145}]
+    return [expr {$side eq "L" ? $cx - $offset : $cx + $offset}]
+}
+
+# y of the gate contact, side top or bot
+proc pady {name side} {
+    lassign [geometry $name] kind cx cy w l
+    set offset [expr {$w / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}]
+    return [expr {$side eq "top" ? $cy + $offset : $cy - $offset}]
+}
+
+proc ringx {name side} {
+    lassign [geometry $name] kind cx cy w l
+    set offset [expr {$l / 2.0 + 0.715}]
+    return [expr {$side eq "L" ? $cx - $offset : $cx + $offset}]
+}
+
+proc ringy {name side} {
+    lassign [geometry $name] kind cx cy w l
+    set offset [expr {$w / 2.0 + ($kind eq "n" ? 0.785 : 0.83)}]
+    return [expr {$side eq "top" ? $cy + $offset : $cy - $offset}]
+}
+
+proc centre {name} { lassign [geometry $name] kind cx cy; return [list $cx $cy] }
+
+# strip to a met2 track at height y
+proc tap_sd {name side y} { via1 [sdx $name $side] $y }
+
+# gate contact to a met2 track along the row
+proc tap_gate {name side} { lassign [centre $name] cx cy; via1 $cx [pady $name $side] }
+
+# source strip to the guard ring beside it, at mid height
+proc tie_source {name side} {
+    lassign [centre $name] cx cy
+    set strip [sdx $name $side]
+    set ring [ringx $name $side]
+    rect metal1 $strip [expr {$cy - 0.115}] $ring [expr {$cy + 0.115}]
+    mcon $ring $cy
+}
+
+# met1 from a strip end into the gate contact, for a diode
+proc diode {name side} {
+    lassign [geometry $name] kind cx cy w l
+    set strip [sdx $name $side]
+    set top [pady $name top]
+    set inner [expr {$side eq "L" ? $strip + 0.2 : $strip - 0.2}]
+    rect metal1 [expr {$strip - 0.115}] [expr {$cy + $w / 2.0 - 0.1}] [expr {$strip + 0.115}] [expr {$top + 0.115}]
+    rect metal1 $strip [expr {$top - 0.115}] $inner [expr {$top + 0.115}]
+}
+
+# channel: one met3 vertical per net, met2 tracks come in from the rows
+array set channel {gs 41.5 cmc 42.2 vbp 42.9 vss 43.6 vdd 44.3 vbn 45.0 vcn 45.7 vcp 46.4 fx 47.1 fy 47.8 xm 48.5}
+array set reach {}
+
+proc note_reach {net y} {
+    global reach
+    if {![info exists reach($net)]} { set reach($net) [list $y $y] }
+    lassign $reach($net) low high
+    set reach($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+
+proc track {net y x2} {
+    global channel
+    hwire metal2 $y $channel($net) $x2
+    via2 $channel($net) $y
+    note_reach $net $y
+}
+
+proc rail {net y x2} {
+    global channel
+    hwire metal1 $y $channel($net) $x2 0.23
+    via1 $channel($net) $y
+    via2 $channel($net) $y
+    note_reach $net $y
+}
+
+# ---------------------------------------------------------------
+# row 1: bias sinks, sense pairs with dummies, tails (bottoms of the guard rings at y = 2)
+
+place MBPN nfet_01v8 1.5 1 51.8 3.62
+place MBN nfet_01v8 0.5 4 56.4 3.12
+
+set sense {DUML MSA MRA MRB MSB DUMR}
+set x 61.0
+foreach name $sense {
+    place $name nfet_01v8_lvt 2 1 $x 3.87
+    set x [expr {$x + 2.43}]
+}
+place MTA nfet_01v8 1.5 1 76.25 3.62
+place MTB nfet_01v8 1.5 1 78.68 3.62
+
+# dummies: every terminal to the ring
+foreach name {DUML DUMR} {
+    tie_source $name L
+    tie_source $name R
+    lassign [centre $name] cx cy
+    set top [pady $name top]
+    set ring [ringy $name top]
+    rect metal1 [expr {$cx - 0.48}] [expr {$top - 0.115}] [expr {$cx + 0.48}] [expr {$ring + 0.115}]
+    mcon $cx $ring
+}
+
+# sense pair drains and sources
+tap_sd MSA L 3.10
+tap_sd MRA L 3.10
+tap_sd MTA R 3.10
+hwire metal2 3.10 [sdx MSA L] [sdx MTA R]
+tap_sd MRB R 3.55
+tap_sd MSB R 3.55
+tap_sd MTB L 3.55
+hwire metal2 3.55 [sdx MRB R] [sdx MTB L]
+tap_sd MRA R 4.00
+tap_sd MRB L 4.00
+track fy 4.00 [sdx MRB L]
+tap_sd MSA R 4.45
+tap_sd MSB L 4.45
+track fx 4.45 [sdx MSB L]
+tie_source MTA L
+tie_source MTB R
+
+# vref joins the two reference gates
+set vref_y [pady MRA bot]
+rect metal1 [lindex [centre MRA] 0] [expr {$vref_y - 0.115}] [lindex [centre MRB] 0] [expr {$vref_y + 0.115}]
+
+# tail and bias gates on vbn
+foreach name {MBPN MTA MTB} { tap_gate $name bot }
+track vbn [pady MTA bot] [lindex [centre MTB] 0]
+
+# cascode bias sinks
+tie_source MBPN L
+tap_sd MBPN R 3.55
+track vcp 3.55 [sdx MBPN R]
+tie_source MBN L
+diode MBN R
+tap_sd MBN R 3.10
+track vcn 3.10 [sdx MBN R]
+
+rail vss 2.085 80.0
+foreach name {MBPN MBN DUML MSA MRA MRB MSB DUMR MTA MTB} {
+    lassign [centre $name] cx cy
+    mcon $cx [ringy $name bot]
+}
+
+# ---------------------------------------------------------------
+# row 2: output mirror, X Y Y X (bottoms of the guard rings at y = 7)
+
+set mirror {MNBX1 MNBY1 MNBY2 MNBX2}
+set x 52.3
+foreach name $mirror {
+    place $name nfet_01v8 4 2 $x 9.87
+    set x [expr {$x + 3.43}]
+}
+set cascode {MNCX1 MNCY1 MNCY2 MNCX2}
+set x 66.19
+foreach name $cascode {
+    place $name nfet_01v8 2 1 $x 8.87
+    set x [expr {$x + 2.43}]
+}
+
+foreach name $mirror { tie_source $name L }
+foreach name {MNBX1 MNBX2 MNCX1 MNCX2} { tap_sd $name [expr {[string match MNB* $name] ? "R" : "L"}] 8.10 }
+hwire metal2 8.10 [sdx MNBX1 R] [sdx MNCX2 L]
+foreach name {MNBY1 MNBY2 MNCY1 MNCY2} { tap_sd $name [expr {[string match MNB* $name] ? "R" : "L"}] 8.55 }
+hwire metal2 8.55 [sdx MNBY1 R] [sdx MNCY2 L]
+foreach name {MNCX1 MNCX2} { tap_sd $name R 9.00 }
+track xm 9.00 [sdx MNCX2 R]
+foreach name {MNCY1 MNCY2} { tap_sd $name R 9.45 }
+track cmc 9.45 [sdx MNCY2 R]
+
+foreach name $mirror { tap_gate $name top }
+track xm [pady MNBX1 top] [lindex [centre MNBX2] 0]
+foreach name $cascode { tap_gate $name bot }
+track vcn [pady MNCX1 bot] [lindex [centre MNCX2] 0]
+
+rail vss 7.085 75.0
+foreach name [concat $mirror $cascode] {
+    lassign [centre $name] cx cy
+    mcon $cx [ringy $name bot]
+}
+
+# ---------------------------------------------------------------
+# row 3: folding cascodes X Y Y X, vcp diode, PD pull-up (tops of the guard rings at y = 32)
+
+set folding {MCX1 MCY1 MCY2 MCX2}
+set x 51.65
+foreach name $folding {
+    place $name pfet_01v8_lvt 15 0.7 $x 23.585
+    set x [expr {$x + 2.13}]
+}
+place MBP pfet_01v8_lvt 0.42 0.7 60.84 30.875
+place MPD pfet_01v8 1 0.35 63.465 30.585
+
+foreach name {MCX1 MCX2} { tap_sd $name L 29.285 }
+track fx 29.285 [sdx MCX2 L]
+foreach name {MCY1 MCY2} { tap_sd $name L 29.735 }
+track fy 29.735 [sdx MCY2 L]
+foreach name {MCX1 MCX2} { tap_sd $name R 30.185 }
+track xm 30.185 [sdx MCX2 R]
+foreach name {MCY1 MCY2} { tap_sd $name R 30.635 }
+tap_sd MPD R 30.635
+track cmc 30.635 [sdx MPD R]
+
+foreach name $folding { tap_gate $name top }
+tie_source MBP L
+diode MBP R
+tap_gate MBP top
+track vcp [pady MBP top] [lindex [centre MBP] 0]
+tie_source MPD L
+
+rail vdd 31.915 65.0
+foreach name [concat $folding MBP MPD] {
+    lassign [centre $name] cx cy
+    mcon $cx [ringy $name top]
+}
+
+# ---------------------------------------------------------------
+# row 4: folding sources X Y Y X and the vcn bias source (tops of the guard rings at y = 42)
+
+set sources {MPX1 MPY1 MPY2 MPX2}
+set x 52.3
+foreach name $sources {
+    place $name pfet_01v8_lvt 7.5 2 $x 37.335
+    set x [expr {$x + 3.43}]
+}
+place MBNP pfet_01v8_lvt 5 2 66.69 38.585
+
+foreach name [concat $sources MBNP] { tie_source $name L }
+foreach name {MPX1 MPX2} { tap_sd $name R 40.635 }
+track fx 40.635 [sdx MPX2 R]
+foreach name {MPY1 MPY2} { tap_sd $name R 40.185 }
+track fy 40.185 [sdx MPY2 R]
+tap_sd MBNP R 39.735
+track vcn 39.735 [sdx MBNP R]
+
+foreach name {MPX1 MPX2 MBNP} { tap_gate $name top }
+track vbp [pady MBNP top] [lindex [centre MBNP] 0]
+foreach name {MPY1 MPY2} { tap_gate $name bot }
+track gs [pady MPY2 bot] [lindex [centre MPY2] 0]
+
+rail vdd 41.915 69.0
+foreach name [concat $sources MBNP] {
+    lassign [centre $name] cx cy
+    mcon $cx [ringy $name top]
+}
+
+# one well under both PMOS rows
+rect nwell 49.9 14.9 69.2 42.2
+
+# ---------------------------------------------------------------
+# RZ in four segments, in series up and down
+
+set x 34.5
+foreach name {RZ1 RZ2 RZ3 RZ4} {
+    box 0 0 0 0
+    set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set params l 48.5
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [f [expr {$x - ($x2 - $x1) / 400.0}]]um [f [expr {28.0 - ($y2 - $y1) / 400.0}]]um
+    select clear
+    set resistor($name) $x
+    set x [expr {$x + 1.48}]
+}
+rect metal1 [expr {$resistor(RZ1) - 0.125}] 2.6 [expr {$resistor(RZ2) + 0.125}] 2.9
+rect metal1 [expr {$resistor(RZ2) - 0.125}] 53.1 [expr {$resistor(RZ3) + 0.125}] 53.4
+rect metal1 [expr {$resistor(RZ3) - 0.125}] 2.6 [expr {$resistor(RZ4) + 0.125}] 2.9
+via1 $resistor(RZ1) 53.9
+track vbp 53.9 $resistor(RZ1)
+via1 $resistor(RZ4) 52.6
+track gs 52.6 $resistor(RZ4)
+foreach name {RZ1 RZ2 RZ3 RZ4} { mcon $resistor($name) 1.105 }
+rail vss 1.105 [expr {$resistor(RZ1) - 0.3}]
+
+# ---------------------------------------------------------------
+# CZ: bottom plate (met3) to cmc, top plate (met4) to gs
+
+box 0 0 0 0
+set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set params w 30
+dict set params l 30
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CZ {*}$params
+select cell CZ
+lassign [box values] x1 y1 x2 y2
+move to [f [expr {16.5 - ($x2 - $x1) / 400.0}]]um [f [expr {20.0 - ($y2 - $y1) / 400.0}]]um
+select clear
+
+hwire metal3 20.0 32.0 $channel(cmc) 1.0
+note_reach cmc 20.0
+rect metal4 28.0 34.0 30.5 37.2
+hwire metal4 36.7 28.0 [expr {$channel(gs) + 0.3}] 1.0
+via3 $channel(gs) 36.7
+note_reach gs 36.7
+
+# channel verticals
+foreach net [array names reach] {
+    lassign $reach($net) low high
+    vwire metal3 $channel($net) [expr {$low - 0.4}] [expr {$high + 0.4}]
+}
+
+# ports
+label_at vdd metal3 $channel(vdd) 41.915
+label_at vss metal3 $channel(vss) 2.085
+label_at vbn metal3 $channel(vbn) [pady MTA bot]
+label_at vbp metal3 $channel(vbp) 41.405
+label_at cmc metal3 $channel(cmc) 20.0
+foreach {port name} {senp MSA senn MSB} {
+    lassign [centre $name] cx cy
+    set y [pady $name bot]
+    rect metal1 [expr {$cx - 0.3}] [expr {$y - 0.115}] [expr {$cx + 0.3}] [expr {$y + 0.115}]
+    label_at $port metal1 $cx $y
+}
+label_at vref metal1 [expr {([lindex [centre MRA] 0] + [lindex [centre MRB] 0]) / 2.0}] $vref_y
+# the generated gate contacts of a 0.35 um device are under the met1 minimum area
+lassign [centre MPD] cx cy
+foreach side {top bot} {
+    set y [pady MPD $side]
+    rect metal1 [expr {$cx - 0.2}] [expr {$y - 0.115}] [expr {$cx + 0.2}] [expr {$y + 0.115}]
+}
+label_at pdb metal1 $cx [pady MPD top]
+rect metal1 79.6 5.0 80.0 5.4
+label_at pd metal1 79.8 5.2
+
+save cmfb_amp
+gds write cmfb_amp
+quit -noprompt
