@@ -199,16 +199,17 @@ The drawn cell
 --------------
 
 layout/cmfb_amp.tcl places the kit's generated devices in four rows beside a channel of met3
-verticals, one per net. From the bottom, the rows hold the sense pairs between two dummies
-(DUML, MSA, MRA, MRB, MSB, DUMR, common-centroid for the sense and the reference devices) with the
-tails and the bias sinks, then the output mirror and its cascodes, then the folding cascodes with
-MBP and MPD, then the folding sources with MBNP. Each of MPX, MPY, MCX, MCY, MNBX, MNBY, MNCX and
-MNCY is split in two fingers and placed X Y Y X. Every device keeps its generated guard ring, and
-neighbours share the ring between them. Sources on vdd or vss go straight to their ring, and a met1
-rail runs along the rings of each row. RZ stands in four segments beside the channel, and CZ sits
-at the left, its met3 bottom plate joined to the cmc vertical and its top plate led over met4 to
-gs. ``signoff run signoff/cmfb_amp.toml`` ends in SIGNOFF PASS (KLayout and Magic DRC clean, LVS
-matched, 4327 um2).
+verticals, one per net. From the bottom, the rows hold the sense pairs between two dummies (DUML,
+MSA, MRA, MRB, MSB, DUMR, common-centroid for the sense and the reference devices) with the tails
+and the bias sinks, then the output mirror and its cascodes, then the folding cascodes with MBP and
+MPD, then the folding sources with MBNP. Each of MPX, MPY, MCX, MCY, MNBX, MNBY, MNCX and MNCY is
+split in two fingers and placed X Y Y X. Every device keeps its generated guard ring, and neighbours
+share the ring between them. Sources on vdd or vss go straight to their ring, and a met1 rail runs
+along the rings of each row. RZ stands in four segments beside the channel, and CZ sits at the left,
+its met3 bottom plate joined to the cmc vertical and its top plate led over met4 to gs. The inner
+nets (tail_a, tail_b, fx, fy, xm, nx, ny, gs, vcp, vcn) are labelled as well, so the extracted
+netlist keeps their names for probing. ``signoff run signoff/cmfb_amp.toml`` ends in SIGNOFF PASS
+(KLayout and Magic DRC clean, LVS matched, 4327 um2).
 
 With cmfb_amp extracted and the other leaves on their schematics, a scratch copy of
 signoff/gmc_lpf2.toml with the cmfb_amp layout key gives (``signoff sim CONFIG cmfb_loop --corner

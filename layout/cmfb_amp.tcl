@@ -387,6 +387,16 @@ label_at pdb metal1 $cx [pady MPD top]
 rect metal1 79.6 5.0 80.0 5.4
 label_at pd metal1 79.8 5.2
 
+# inner nets keep their schematic names in the extracted netlist, for probing
+label_at tail_a metal2 [sdx MTA R] 3.10
+label_at tail_b metal2 [sdx MTB L] 3.55
+label_at nx metal2 [sdx MNCX2 L] 8.10
+label_at ny metal2 [sdx MNCY2 L] 8.55
+foreach net {fx fy xm gs vcp vcn} {
+    lassign $reach($net) low high
+    label_at $net metal3 $channel($net) $low
+}
+
 save cmfb_amp
 gds write cmfb_amp
 quit -noprompt
