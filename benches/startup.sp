@@ -8,19 +8,24 @@ vss vss 0 0
 vsp sp 0 {vcm}
 vsn sn 0 {vcm}
 
+* The reference is read as the supply current of the bias cell, through a 0 V source into vdd_bias.
+* That current is the sum of the reference's own branches, so it needs no device inside the cell.
+
 * live copy: PD low, guided into the live state by the nodesets below
 vpdlive pdlive 0 0
-xlive linp linn loutp loutn pdlive vdd vss gmc_lpf2
+vblive vdd lvddb 0
+xlive vdd vss linp linn loutp loutn pdlive lcmc1 lcmc1 lcmc2 lcmc2 lvddb gmc_lpf2_core
 rlp sp linp 500
 rln sn linn 500
 clp1 loutp 0 1p
 cln1 loutn 0 1p
-.nodeset v(xlive.xcore.vbn)=0.69 v(xlive.xcore.vbp)={vdd-0.67} v(xlive.xcore.xbias.loop_p)={vdd-0.67}
-+ v(xlive.xcore.xbias.loop_n)=0.65
+.nodeset v(xlive.vbn)=0.69 v(xlive.vbp)={vdd-0.67} v(xlive.xbias.loop_p)={vdd-0.67}
++ v(xlive.xbias.loop_n)=0.65
 
 * PD falls at tfall with a 1 ns edge
 vpd pd 0 pwl(0 {vdd} {tfall} {vdd} {tfall+1n} 0)
-xpd pinp pinn poutp poutn pd vdd vss gmc_lpf2
+vbpd vdd pvddb 0
+xpd vdd vss pinp pinn poutp poutn pd pcmc1 pcmc1 pcmc2 pcmc2 pvddb gmc_lpf2_core
 rpp sp pinp 500
 rpn sn pinn 500
 clp2 poutp 0 1p
@@ -29,24 +34,23 @@ cln2 poutn 0 1p
 * supply ramps from 0 in tramp with PD low
 vddramp vddr 0 pwl(0 0 {tramp} {vdd})
 vpdr pdr 0 0
-xramp rinp rinn routp routn pdr vddr vss gmc_lpf2
+vbramp vddr rvddb 0
+xramp vddr vss rinp rinn routp routn pdr rcmc1 rcmc1 rcmc2 rcmc2 rvddb gmc_lpf2_core
 rrp sp rinp 500
 rrn sn rinn 500
 clp3 routp 0 1p
 cln3 routn 0 1p
 
-* trapezoidal integration drifts these device currents with the kit's body resistors
+* trapezoidal integration drifts the body currents of the kit devices
 .options method=gear
 
 .control
-save pd @m.xlive.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xpd.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xramp.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+save pd i(vblive) i(vbpd) i(vbramp)
 op
-let iref_op = @m.xlive.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
-print iref_op
-tran 5n 23u 0 20n
-let iref_pd = @m.xpd.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref_ramp = @m.xramp.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+let iref_op = i(vblive)
+tran 2n 23u 0 10n
+let iref_pd = i(vbpd)
+let iref_ramp = i(vbramp)
 let iref_live = vector(length(time)) * 0 + op1.iref_op
 let pd = v(pd)
 set wr_singlescale

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from measure import (MeasureError, falling_edge, harmonics, hd3_dbc, last_time_outside,  # noqa: E402
-                     read_wrdata, wake_time)
+                     read_wrdata, wake_time, window_mean_peak)
 
 F0 = 1e6
 STEP = 0.5e-9
@@ -104,6 +104,42 @@ def test_falling_edge_is_not_a_rising_one():
     with pytest.raises(MeasureError):
         falling_edge(time, rising, 0.9)
     assert falling_edge(time, 1.8 - rising, 0.9) == pytest.approx(1e-6, abs=STEP)
+
+
+# windowed peak
+
+def test_window_peak_reads_a_wide_pulse_at_its_height():
+    time = np.arange(0, 2e-6, 0.5e-9)
+    current = np.where((time > 0.6e-6) & (time < 0.7e-6), 80e-6, 40e-6)
+    assert window_mean_peak(time, current, 0.5e-6, 10e-9) == pytest.approx(80e-6, rel=1e-3)
+
+
+def test_window_peak_counts_a_short_spike_by_its_charge():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    current = np.where((time >= 0.5e-6) & (time < 0.501e-6), 400e-6, 40e-6)
+    assert window_mean_peak(time, current, 0.5e-6, 10e-9) == pytest.approx(75e-6, rel=0.03)
+
+
+def test_window_peak_takes_the_larger_of_two_pulses_in_either_order():
+    time = np.arange(0, 2e-6, 0.5e-9)
+    first = (time > 0.6e-6) & (time < 0.65e-6)
+    second = (time > 1.2e-6) & (time < 1.25e-6)
+    early = np.where(first, 90e-6, np.where(second, 60e-6, 40e-6))
+    late = np.where(first, 60e-6, np.where(second, 90e-6, 40e-6))
+    assert window_mean_peak(time, early, 0.5e-6, 10e-9) == pytest.approx(90e-6, rel=1e-3)
+    assert window_mean_peak(time, late, 0.5e-6, 10e-9) == pytest.approx(90e-6, rel=1e-3)
+
+
+def test_window_peak_ignores_what_comes_before_the_start():
+    time = np.arange(0, 2e-6, 0.5e-9)
+    current = np.where(time < 0.4e-6, 500e-6, 40e-6)
+    assert window_mean_peak(time, current, 0.5e-6, 10e-9) == pytest.approx(40e-6, rel=1e-6)
+
+
+def test_window_peak_of_a_record_shorter_than_the_window_fails():
+    time = np.arange(0, 1e-6, 0.5e-9)
+    with pytest.raises(MeasureError):
+        window_mean_peak(time, np.ones_like(time), 0.995e-6, 10e-9)
 
 
 # wake-up against a reference run
@@ -204,10 +240,11 @@ def test_post_hd3_without_record_fails(tmp_path):
     assert run_post("hd3", tmp_path).returncode != 0
 
 
-def startup_record(folder, live, settle, ramp_value, dead=False):
+def startup_record(folder, live, settle, ramp_value, dead=False, overshoot=1.0):
     time = np.arange(0, 23e-6, 5e-9)
     pd = np.where(time < 0.5e-6, 1.8, 0.0)
     current = np.where(time < 0.5e-6 + settle, 0.0, live)
+    current[(time >= 0.5e-6 + settle) & (time < 0.5e-6 + settle + 50e-9)] = overshoot * live
     if dead:
         current = np.full_like(time, 1e-12)
     ramp = np.where(time < 21e-6, 0.0, ramp_value)
@@ -216,16 +253,27 @@ def startup_record(folder, live, settle, ramp_value, dead=False):
 
 
 def test_post_startup_reads_settling_and_ramp(tmp_path):
-    startup_record(tmp_path, 10e-6, 0.42e-6, 9.9e-6)
+    startup_record(tmp_path, 40e-6, 0.42e-6, 39.6e-6)
     result = run_post("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
     assert float(figures["t_start_us"]) == pytest.approx(0.42, abs=0.006)
     assert float(figures["ramp_ratio"]) == pytest.approx(0.99, abs=1e-4)
+    assert float(figures["peak_over_live"]) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_post_startup_reads_the_overshoot(tmp_path):
+    startup_record(tmp_path, 40e-6, 0.1e-6, 40e-6, overshoot=3.0)
+    result = run_post("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
+    assert float(figures["peak_over_live"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(figures["iref_peak_ua"]) == pytest.approx(120.0, rel=1e-3)
+    assert float(figures["t_start_us"]) == pytest.approx(0.15, abs=0.006)
 
 
 def test_post_startup_of_a_dead_reference_fails_both_rows(tmp_path):
-    startup_record(tmp_path, 10e-6, 0.0, 0.0, dead=True)
+    startup_record(tmp_path, 40e-6, 0.0, 0.0, dead=True)
     result = run_post("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)

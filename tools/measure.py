@@ -105,6 +105,29 @@ def last_time_outside(time, error, band, start):
     return crossing - start
 
 
+def window_mean_peak(time, signal, start, width):
+    """Largest mean of `signal` over any window of `width` that begins at or after `start`.
+
+    The mean comes from the running integral, so a spike much shorter than the window counts only with
+    its charge. Used for the supply current of the bias on a wake, where the PD inverter's edge would
+    otherwise read as the reference's overshoot.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or time.size != signal.size:
+        raise MeasureError("record too short or columns of unequal length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if time[-1] - start < width:
+        raise MeasureError(f"record ends before one window of {width:.3e} s after {start:.3e} s")
+
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (signal[1:] + signal[:-1]))])
+    ends = np.union1d(time[time >= start + width], time[time >= start] + width)
+    ends = ends[ends <= time[-1]]
+    means = (np.interp(ends, time, charge) - np.interp(ends - width, time, charge)) / width
+    return float(np.max(means))
+
+
 def falling_edge(time, signal, threshold):
     """Time of the first falling crossing of `threshold`."""
     signal = np.asarray(signal, dtype=float)

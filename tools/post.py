@@ -9,7 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, harmonics, hd3_dbc, last_time_outside, falling_edge, read_wrdata, wake_time  # noqa: E402
+from measure import (MeasureError, falling_edge, harmonics, hd3_dbc, last_time_outside, read_wrdata,  # noqa: E402
+                     wake_time, window_mean_peak)
 
 TONE_HZ = 1e6
 
@@ -34,8 +35,9 @@ def post_wake(folder):
     print(f"t_wake_us = {t_wake * 1e6:.4f}")
 
 
-def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6):
-    """Start-up time after PD falls and the current after a supply ramp, both over the live value.
+def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6, peak_window=10e-9):
+    """Start-up time after PD falls, the peak on the way and the current after a supply ramp, all over
+    the live value of the bias cell's supply current.
 
     A reference that never settles within 5% is given the whole time it was watched after PD fell, a
     lower bound that fails the row, so a dead bias can never read as a fast one.
@@ -43,7 +45,7 @@ def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6):
     names = ["time", "pd", "iref_pd", "iref_ramp", "iref_live"]
     data = read_wrdata(os.path.join(folder, "startup.txt"), names)
     live = data["iref_live"][0]
-    if not live > 2e-6:
+    if not live > 8e-6:
         raise MeasureError(f"live reference current {live:.3e} A is not a live state")
     print(f"iref_live_ua = {live * 1e6:.4f}")
 
@@ -58,6 +60,10 @@ def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6):
     error = data["iref_pd"] - live
     if time[-1] - fall < least_run:
         raise MeasureError("start-up run too short after PD falls")
+    peak = window_mean_peak(time, data["iref_pd"], fall, peak_window)
+    print(f"iref_peak_ua = {peak * 1e6:.4f}")
+    print(f"peak_over_live = {peak / live:.4f}")
+
     if np.any(np.abs(error[time >= time[-1] - tail]) > band):
         print("reference still outside 5% of its live value at the end of the run", file=sys.stderr)
         print(f"t_start_us = {(time[-1] - fall) * 1e6:.4f}")
