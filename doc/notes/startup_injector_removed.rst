@@ -1,14 +1,17 @@
 Start-up with the injector removed
 ==================================
 
-This is the run that the design review asked for under R3: the start-up branch of cgm_bias with its
-injector (M_inj) drained into an open net, so that nothing pulls the constant-gm loop out of its
-zero-current state. The change is the patch tests/faults/startup_injector_removed.patch, applied to
-a copy of the project. The same patch is listed as two planted faults in signoff/gmc_lpf2.toml, one
-for each row.
+The start-up branch of cgm_bias pulls pcas low through M_inj while the loop carries no current. This
+note records what happens when that injector drains into an open net instead, so that nothing pulls
+the constant-gm loop out of its zero-current state. The change is the planted fault
+tests/faults/startup_injector_removed.patch, which renames the label on the drain of M_inj in
+xschem/cgm_bias.sch. signoff/gmc_lpf2.toml lists the same patch twice, once for the startup row and
+once for startup_ramp.
 
-The figures below are from ``signoff run signoff/gmc_lpf2.toml --only faults`` on the schematic
-netlists (startup bench, post script output).
+The reference is read as the supply current of the bias cell (its vdd_bias pin), against the live
+value from a guided operating point of a second copy. The figures below come from
+``signoff run signoff/gmc_lpf2.toml --only faults`` on the schematic netlists (startup bench, post
+script output of the faulted copy).
 
 .. list-table::
    :header-rows: 1
@@ -17,29 +20,35 @@ netlists (startup bench, post script output).
      - Live reference (uA)
      - t_start_us
      - ramp_ratio
+     - peak_over_live
    * - tt
-     - 9.54
-     - 22.50 (never settled in the run)
-     - 1.000
+     - 39.24
+     - 22.50
+     - 0.0004
+     - 0.16
    * - ss_cold
-     - 6.08
-     - 22.50 (never settled in the run)
-     - 0.0009
+     - 25.70
+     - 22.50
+     - 0.0000
+     - 0.21
    * - ff_hot
-     - 14.50
-     - 16.09
-     - 1.000
+     - 59.06
+     - 22.50
+     - 1.0000
+     - 0.12
    * - ss_cold_lowrc
-     - 9.29
-     - 22.50 (never settled in the run)
-     - 0.0006
+     - 40.05
+     - 22.50
+     - 0.0000
+     - 0.14
    * - ff_hot_highrc
-     - 8.68
-     - 17.21
-     - 1.000
+     - 35.70
+     - 22.50
+     - 1.0000
+     - 0.15
 
-With PD falling, the reference stays dead at tt and at both cold corners for the whole 22.5 us that
-the run watches. At the hot corners junction leakage wakes the loop after 16 to 17 us, which still
-fails the 1 us row. After the 20 us supply ramp the loop wakes by itself at tt and at the hot
-corners, so the ramp row is failed at ss_cold and ss_cold_lowrc only. Both rows therefore go from
-met to failed under the patch, and the fault check passes both entries.
+With PD falling, the reference stays dead at every corner for the whole 22.5 us that the run
+watches, so t_start_us reads that bound and fails the 1 us row. The peak figure is the PD
+inverter's edge alone. After the 20 us supply ramp the loop wakes by itself at the two hot corners,
+where junction leakage is enough, so startup_ramp fails at tt, ss_cold and ss_cold_lowrc only. Both
+rows go from met to failed under the patch, and the run reports both fault entries as caught.
