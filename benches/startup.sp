@@ -19,8 +19,8 @@ rlp sp linp 500
 rln sn linn 500
 clp1 loutp 0 1p
 cln1 loutn 0 1p
-.nodeset v(xlive.vbn)=0.69 v(xlive.vbp)={vdd-0.67} v(xlive.xbias.loop_p)={vdd-0.67}
-+ v(xlive.xbias.loop_n)=0.65
+.nodeset v(xlive.vbn)=0.69 v(xlive.vbp)={vdd-0.67} v(xlive.xbias.loop_p)={vdd-0.7}
++ v(xlive.xbias.pcas)={vdd-0.9} v(xlive.xbias.loop_n)=0.63 v(xlive.xbias.ncas)=0.85
 
 * PD falls at tfall with a 1 ns edge
 vpd pd 0 pwl(0 {vdd} {tfall} {vdd} {tfall+1n} 0)

@@ -129,17 +129,18 @@ previous netlist (commit 4acdabb, ``signoff sim benches/diag/diag.toml cgm_bias_
 --schematic``) a tail unit rose 7.1% at tt and 9.6% at ss_cold between 1.62 and 1.98 V. The ac bench
 at ff_hot_highrc moved the cutoff from 3.511 to 3.585 MHz over the same supply step.
 
-We redrew the loop with cascodes on every mirror. Each diode branch carries a res_high_po of 2.85/210
-in series, so the cascode gate sits one I R drop (about 0.2 V) beyond the mirror gate, as in a
-self-biased wide-swing mirror. M3 and M4 then see the same Vds, the copies into vbn and vbp see it
-too, and no extra branch or bias net is needed. The drop is a fixed multiple of the drop on R_B,
+We redrew the loop with cascodes on every mirror. Each diode branch carries a res_high_po of
+2.85/210 in series, so the cascode gate sits one I R drop (about 0.2 V) beyond the mirror gate, as
+in a self-biased wide-swing mirror. M3 and M4 then see the same Vds, the copies into vbn and vbp see
+it too, and no extra branch or bias net is needed. The drop is a fixed multiple of the drop on R_B,
 which is the Vgs difference of M1 and M2, so the headroom it gives follows the Vdsat of the mirrors
-across the corners. The mirrors went to 40/4 and the PMOS
-cascodes to 40/2, and R_B went from 88 to 83.5 um so that the tail current at tt and 1.8 V stays
-where it was (cutoff 4.687 MHz at tt in the ac bench, 4.690 before). The tightest device is MC3 at
-ff_hot, 29 mV over its Vdsat, and every other mirror and cascode keeps at least 50 mV at the five
-corners (benches/diag/cgm_bias_headroom.sp). MC3 leaving saturation would only shift the Vds of M3,
-which moves the reference a little but not with the supply.
+across the corners. The mirrors went to 40/4 and the PMOS cascodes to 40/2, and R_B went from 88 to
+83.5 um so that the tail current at tt and 1.8 V stays where it was (cutoff 4.687 MHz at tt in the
+ac bench, 4.690 before). The tightest device is MC3 at ff_hot, 29 mV over its Vdsat, and every other
+mirror and cascode keeps at least 50 mV at the five corners (benches/diag/cgm_bias_headroom.sp). MC3
+leaving saturation would only shift the Vds of M3, which moves the reference a little but not with
+the supply. The recorded crossing ss_cold at 85 C, the lowest cutoff outside the locked corners, now
+reads 3.521 MHz in the ac bench (``--at temp=85``) against 3.504 MHz in doc/crossings.txt.
 
 .. list-table:: Tail unit change from 1.62 to 1.98 V, cgm_bias_supply bench, schematic
    :header-rows: 1
@@ -175,11 +176,11 @@ replaced by two ideal current sources (the 1.62 V unit currents, not kept in the
 0.95% over the same step, so the bias now adds about 0.04%. The rest follows the core's own node
 capacitance and conductance, and it will change with the redrawn gm_cell.
 
-The new cell draws 39 uA at tt, as before. The old copies' extra current, however, had set the
-ratio of the vbp unit to the vbn unit. Taking the midpoint of the two supply
-levels at tt, that ratio went from about 1.044 to 1.019 (cgm_bias_supply bench, previous and new
-netlists), so the CM loops start from a different balance. In the hd3 bench the output common mode moved from 894.8 to 887.1 mV at tt and
-reads 877.8 mV at ss_cold.
+The new cell draws 39 uA at tt, as before. The old copies' extra current, however, had set the ratio
+of the vbp unit to the vbn unit. Taking the midpoint of the two supply levels at tt, that ratio went
+from about 1.044 to 1.019 (cgm_bias_supply bench, previous and new netlists), so the CM loops start
+from a different balance. In the hd3 bench the output common mode moved from 894.8 to 887.1 mV at tt
+and reads 877.8 mV at ss_cold.
 
 Wake-up overshoot of the reference
 ----------------------------------
@@ -190,8 +191,8 @@ bench gave a peak of 5.1 to 7.4 times the live value over the five corners (prev
 every tail and sink followed it.
 
 The injector is now 0.42/6 and pulls pcas instead of loop_p. It sources a few microamps, well under
-the live reference, so the loop can only be pushed part of the way while vbp slews. The startup bench
-(five corners, schematic) gives:
+the live reference, so the loop can only be pushed part of the way while vbp slews. The startup
+bench (five corners, schematic) gives:
 
 .. list-table::
    :header-rows: 1
@@ -222,19 +223,23 @@ the live reference, so the loop can only be pushed part of the way while vbp sle
      - 1.00
 
 The price is start-up time. The old cell settled in 0.14 to 0.18 us, and the wake bench now reads
-0.45 us (ff_hot) to 0.92 us (ss_cold) against 2 us. A 0.42/4 injector starts 0.08 us sooner
-at ss_cold but peaks at 2.0 times live there (trial netlist in the startup bench).
+0.45 us (ff_hot) to 0.92 us (ss_cold) against 2 us. A 0.42/4 injector starts 0.08 us sooner at
+ss_cold but peaks at 2.0 times live there (trial netlist in the startup bench). The injector is
+strongest against the reference at a high supply and low temperature, so the crossings at -40 C peak
+higher than the locked corners: 2.24 at ff_hot, 2.08 at ff_hot_highrc and 2.07 at tt (startup bench,
+``--at temp=-40``). A 0.42/8 injector holds them to 2.04 but slows ss_cold to 0.82 us, and we kept
+0.42/6.
 
 Cascode length against start-up time
 ------------------------------------
 
 The slow part of the wake is the pcas node settling through R_P, and pcas carries the gates of the
 three PMOS cascodes, so its time constant grows with the square of their length while the supply
-rejection grows only linearly. With 80/4 cascodes the cutoff moved 0.98% but start-up took 1.05 us at
-ss_cold, which fails its row. With 40/2 cascodes and 20/2 mirrors start-up took 0.57 us at ss_cold
-but the cutoff moved 1.01% (both trial netlists, startup and ac benches). 40/4 mirrors with 40/2
-cascodes meet both. Note that a larger gate load on vbp, for example bigger gm_cell loads, lengthens
-the kick and the wake, since the detector waits for vbp.
+rejection grows only linearly. With 80/4 cascodes the cutoff moved 0.98% but start-up took 1.05 us
+at ss_cold, which fails its row. With 40/2 cascodes and 20/2 mirrors start-up took 0.57 us at
+ss_cold but the cutoff moved 1.01% (both trial netlists, startup and ac benches). 40/4 mirrors with
+40/2 cascodes meet both. Note that a larger gate load on vbp, for example bigger gm_cell loads,
+lengthens the kick and the wake, since the detector waits for vbp.
 
 Benches on an extracted core
 ----------------------------
@@ -246,17 +251,17 @@ gmc_lpf2_core with a 0 V source into its vdd_bias pin and takes the reference fr
 gds prints moved to benches/diag/ac_loads.sp, and the hd3 headroom prints to the gm_cell
 diagnostics.
 
-The supply current also shows the PD inverter charging pdb on the falling edge, a spike of about
-120 uA for under a nanosecond at tt. The startup post script therefore takes the peak of a 10 ns
-running mean, which counts such a spike by its charge (5 to 7 uA in a dead cell, see
+The supply current also shows the PD inverter charging pdb on the falling edge, a spike of about 120
+uA for under a nanosecond at tt. The startup post script therefore takes the peak of a 10 ns running
+mean, which counts such a spike by its charge (5 to 7 uA in a dead cell, see
 startup_injector_removed.rst).
 
 A filter that passes nothing
 ----------------------------
 
 The ac deck gave a cutoff for any response that crossed its own H(0) minus 3 dB, so a dead or
-shorted filter could still read a cutoff. It now gives f3db_mhz only when H(0) is within 1 dB of
-0 dB. The offset deck guarded only the output common mode. It now sends two periods of the 200 mVpp
+shorted filter could still read a cutoff. It now gives f3db_mhz only when H(0) is within 1 dB of 0
+dB. The offset deck guarded only the output common mode. It now sends two periods of the 200 mVpp
 tone after the wake and gives vos_mv only if the output carried 0.15 to 0.25 V peak to peak, and the
 common mode is still checked. With the start-up injector removed (tt, schematic) the offset deck
 reads a tone of 2.6 uV and gives no figure. The 3 sigma offset over 30 samples at tt reads 23.5 mV
