@@ -118,3 +118,100 @@ those. A measure made in one AC plot is not visible from the next, so the cmfb_l
 loop's figures before it runs the next loop. A deck parameter named ``ln`` is read as the
 logarithm and breaks the kit's subcircuits, and ``.if`` in a deck upsets the kit's parameter
 parsing, so neither is used.
+
+gm_cell redrawn: cascode bias, offset and headroom
+--------------------------------------------------
+
+The redrawn gm_cell keeps the degenerated lvt pair (2 x 15/1 a side, 2 x 2.85/61 res_high_po) and
+changes the current sources around it. Each side's three tail units are 12.5/2 and mirror a local
+12.5/2 diode that a 20/2 PMOS at vbp feeds with 10 uA, so the L = 2 tails copy a device of their own
+length. The fixed loads are 96/4 and mirror a local 40/4 diode fed by a 6/1 vbn unit, and the cmc
+loads stay 12/2. The cascodes are 184/0.5, and vcasc comes from a 0.7/0.5 diode at 5 uA (the
+cascode's own length at 45 times its current density). The local branches add 25 uA a cell. Unless
+a line says otherwise, the figures below come from ``signoff sim signoff/gmc_lpf2.toml BENCH --corner
+CORNER`` or from ``make diag BENCH=NAME CORNER=CORNER``, on the schematic netlists.
+
+The six estimated wire loads of the old sheet were dropped, since the drawn cell gets its wiring
+from extraction and LVS refuses ideal elements. They were 5 fF on tail_p and on tail_n, 2 fF on
+center, 3 fF on loadn and on loadp, and 3 fF on vcasc.
+
+Load cascodes out of saturation at node 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The old vcasc came from a 3/6 diode at about 15 times the density of the 46/1 cascode, which gave
+the load far more than its Vdsat and left the node-2 cascodes -5 mV (ss_cold_lowrc) and -43 mV
+(ff_hot_highrc) over the tone. A replica at the cascode's length fixes the split, but node 2 has
+little room in total. At ss_cold_lowrc moved to 85 C the loads carry 42 uA and node 2 sits at
+1.11 V (hd3 bench print n2cm_mv). An operating point there (scratch deck) puts the Vdsat of the
+12/2 cmc loads at 0.22 V, so the load side and the cascode have about 0.12 V of margin to share
+over the tone. The cascode went to 184/0.5 to bring its Vdsat down to 0.1 V. The
+hd3_headroom diagnostic gives the least Vds - Vdsat over the tone of every device of a kind in the
+four cells:
+
+=========================  =======  ===========  =========  ========  ============
+Corner                     Tails    Fixed loads  cmc loads  Cascodes  Buffer sinks
+=========================  =======  ===========  =========  ========  ============
+tt                         147 mV   84 mV        75 mV      331 mV    724 mV
+ss_cold                    160 mV   61 mV        52 mV      197 mV    762 mV
+ff_hot                     119 mV   103 mV       97 mV      434 mV    682 mV
+ss_cold_lowrc              135 mV   65 mV        58 mV      136 mV    754 mV
+ff_hot_highrc              175 mV   74 mV        60 mV      193 mV    705 mV
+ss_cold_lowrc at 85 C      103 mV   96 mV        94 mV      24 mV     695 mV
+=========================  =======  ===========  =========  ========  ============
+
+The crossing (``--at temp=85``) still misses 50 mV on the node-2 cascodes of gm_int and gm_q. The
+replica's voltage is the difference of two Vsg at a 45:1 density ratio, and from -40 to 85 C it grows
+faster than the Vdsat of the cmc loads. A split that keeps the cmc loads 50 mV clear at ss_cold
+leaves the hot crossing's cascodes short, and one that helps the crossing drops ss_cold below 50 mV.
+In trial netlists we also put a resistor in the replica's source (its drop grows 1.65 times from
+ss_cold_lowrc to the crossing, against 1.43 times for the cmc load's Vdsat), tied the cascode bulk
+to its source (the split did not change), and widened the cmc loads to 16/1.4, which moved
+their gm 42% away from what cmfb_amp is designed against. The HD3 row there reads -68.6 dBc
+(hd3 bench, ss_cold_lowrc at 85 C).
+
+The tail Vdsat at tt is 113.6 mV (hd3_headroom print tail_vdsat_mv), under the 0.115 V budget.
+
+Offset of the first integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset stretch row read 27.8 mV at 3 sigma, mostly from the 46/2 fixed loads and the 3 x 6/1
+tails. We gave both about four times the area at the same W/L. Degenerating the loads with
+res_high_po was left out, because node 2 has no room for the resistor drop at the hot crossing
+(see above). Each attempt ran the offset bench at tt with 30 samples:
+
+=======  =====================================================================  ========  ==========================
+Attempt  Change                                                                 3 sigma   Run
+=======  =====================================================================  ========  ==========================
+1        tails 3 x 12/2 a side from a local diode, fixed loads 96/4 from a      10.8 mV   trial netlist, scratch copy
+         local 40/4 diode, 46/1 cascode                                                   of the configuration
+2        fixed loads 120/3.5, cmc loads 14/1.75, 184/0.5 cascode, for headroom  13.5 mV   trial netlist, as above
+3        committed cell: 96/4 and 12/2 loads, 12.5/2 tails, 184/0.5 cascode     10.6 mV   ``signoff sim
+                                                                                          signoff/gmc_lpf2.toml
+                                                                                          offset --corner tt
+                                                                                          --samples 30``
+=======  =====================================================================  ========  ==========================
+
+Attempt 2 was worse because the wider loads and cmc devices have more gm per microampere. In the
+committed cell sigma is 3.46 mV and the row is met. The output common mode spreads with sigma
+17 mV over the same samples (11 mV before), since each cell now has its own bias diodes, so the
+common-mode current error of a cell no longer tracks its neighbours. The folded cmfb_amp must
+hold that.
+
+Block figures, cutoff and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gm_cell_dc bench (``signoff sim benches/diag/diag.toml gm_cell_dc --corner tt --schematic``)
+gives Gm = 100.8 uS at tt, 10.06 uA of differential output current at 100 mV, and 84.3 uA of
+supply current for the cell. An operating point of the filter at tt (scratch deck) gives the cmc
+loads 52.4 uS and 107 fF of gate capacitance, against 52.2 uS and 100 fF in the old cell.
+
+The new cascodes and finger counts change the capacitance on nodes 1 and 2, so C1 and C2 were
+re-sized to put the cutoff near the window's geometric centre. C1 is now 4 x 23.5 x 23.5 um and C2
+2 x 21.8 x 21.8 um per side. The ac bench gives 3.64 MHz
+(ff_hot_highrc), 3.71 (ss_cold), 4.82 (tt), 6.34 (ss_cold_lowrc) and 6.36 MHz (ff_hot), about 2%
+inside the window at both ends before extraction.
+
+The short cascode raises the load's output conductance (ac bench print go_load_us 0.44 uS at tt,
+0.06 before), so the gain at 1 MHz is now -0.31 dB at tt and -0.354 dB at ss_cold (hd3 bench).
+The supply row reads 0.515 mA at tt (0.42 before). HD3 is -58.9 dBc at ss_cold, the worst of the
+five corners, and both CM loops keep at least 61.0 degrees (cmfb_loop, ff_hot).
