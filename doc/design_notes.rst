@@ -214,4 +214,55 @@ inside the window at both ends before extraction.
 The short cascode raises the load's output conductance (ac bench print go_load_us 0.44 uS at tt,
 0.06 before), so the gain at 1 MHz is now -0.31 dB at tt and -0.354 dB at ss_cold (hd3 bench).
 The supply row reads 0.515 mA at tt (0.42 before). HD3 is -58.9 dBc at ss_cold, the worst of the
-five corners, and both CM loops keep at least 61.0 degrees (cmfb_loop, ff_hot).
+five corners, and both CM loops keep at least 61.0 degrees (cmfb_loop, ff_hot). In the whole
+``signoff run signoff/gmc_lpf2.toml`` on the schematic, wake-up takes at most 0.27 us
+(ff_hot_highrc), although the local bias diodes now charge the load and cascode gates, and the PD
+current is 0.29 uA at ff_hot.
+
+gm_cell layout
+--------------
+
+layout/gm_cell.tcl places the kit's generated devices in four rows and draws every wire. From the
+bottom: the tail row (a dummy, MT1A, MT2A, MT1B, the MTB diode, MT2B, MT1C, MT2C, a dummy) with the
+two vbn sinks at its end, the input pair as M1A M2A M2B M1B with a dummy at each end, the two
+cascodes with the vcasc diode, and the load row (MC1, MP1 and MP2 split in halves as ABBA, MC2,
+then the two bias diodes). The degeneration halves stand upright at the left, side by side, with
+center joined across their tops. Every device keeps the generator's own guard ring, and the ring's
+metal picks up vss or vdd. Source and drain strips reach metal2 bars through via1, and metal3
+risers join the rows. The dummies are shorted to vss, so LVS drops them.
+
+``signoff run signoff/gm_cell.toml`` ends in SIGNOFF PASS: no DRC error in KLayout's deck or in
+Magic's full rules, an LVS match of 24 devices and 9 ports, and the hd3 row with gm_cell extracted.
+The cell is 7912 um2 and its wiring adds 531 fF (figures gm_cell.area_um2 and gm_cell.wiring_fF
+of that run). The planted fault tests/faults/gm_cell_pair_crossed.patch, which puts the gates of
+M1B and M2B on the other input, is caught by lvs:gm_cell.
+
+===============  =========================================
+Corner           HD3 with gm_cell extracted (hd3 row)
+===============  =========================================
+tt               -70.83 dBc
+ss_cold          -58.78 dBc
+ff_hot           -81.63 dBc
+ss_cold_lowrc    -65.52 dBc
+ff_hot_highrc    -69.11 dBc
+===============  =========================================
+
+With gm_cell extracted and the other leaves on their schematics, the filter's cutoff reads 4.75 MHz
+at tt, 3.67 (ss_cold), 6.27 (ff_hot), 6.24 (ss_cold_lowrc) and 3.60 MHz (ff_hot_highrc). The
+recorded crossings give 3.58 MHz for ss_cold at 85 C and 3.67 MHz for ff_hot_highrc at 1.98 V.
+These come from a copy of ac.sp without its device prints, run through a scratch copy of
+signoff/gmc_lpf2.toml that adds gm_cell's layout key (neither file is kept). In the same setting
+the offset bench gives 13.4 mV at 3 sigma over 30 samples (10.6 mV on the schematic). Each run
+draws its own samples, and the extracted cell has one device per finger, so the two sets differ.
+
+Four slips in the script cost runs:
+
+- The gate bar first ran 0.03 to 0.23 um above the device, while the generator's gate contacts
+  reach 0.005 to 0.255 um. After the GDS was read back, the 5 nm steps next to each gate tap showed
+  up as metal1 spacing errors in both decks. The bar now covers the contacts from the device edge
+  to 0.26 um above it.
+- The load row at an 11.3 um pitch broke the 1.27 um nwell spacing. It is now 12.5 um.
+- A riser landed 0.06 um from a via1 on the same metal2 bar, which leaves a notch. Every riser
+  now sits on a via1 of the strip it serves.
+- A gm_cell.mag left in build/gds by an earlier run was loaded and drawn over, and the save then
+  failed with an empty GDS. The script deletes it before it loads the cell.
