@@ -46,10 +46,17 @@ meas ac dc_gain_int_db find mag_int at=0.01
 meas ac phase0_int find ph_int at=0.01
 meas ac fc_int when mag_int=0 fall=1
 meas ac phase_int find ph_int at=fc_int
+meas ac phase_peak_int max ph_int
 
-* a margin only for a loop that is negative at low frequency
+* A margin only for a loop that is negative at low frequency. A phase that rises above its DC
+* value means a right-half-plane pole in the opened loop; the lag is then taken the long way round,
+* as the Nyquist plot encircles -1 once, and phase_peak shows the rise.
 if abs(phase0_int) < 30
-  let pm_int_deg = 180 + phase_int
+  let lag_int = phase_int - phase0_int
+  if lag_int > 0
+    let lag_int = lag_int - 360
+  end
+  let pm_int_deg = 180 + lag_int
   let fc_int_mhz = fc_int / 1e6
   print pm_int_deg fc_int_mhz
 end
@@ -72,8 +79,13 @@ meas ac dc_gain_out_db find mag_out at=0.01
 meas ac phase0_out find ph_out at=0.01
 meas ac fc_out when mag_out=0 fall=1
 meas ac phase_out find ph_out at=fc_out
+meas ac phase_peak_out max ph_out
 if abs(phase0_out) < 30
-  let pm_out_deg = 180 + phase_out
+  let lag_out = phase_out - phase0_out
+  if lag_out > 0
+    let lag_out = lag_out - 360
+  end
+  let pm_out_deg = 180 + lag_out
   let fc_out_mhz = fc_out / 1e6
   print pm_out_deg fc_out_mhz
 end
