@@ -592,3 +592,183 @@ Four slips in the script cost runs:
   now sits on a via1 of the strip it serves.
 - A gm_cell.mag left in build/gds by an earlier run was loaded and drawn over, and the save then
   failed with an empty GDS. The script deletes it before it loads the cell.
+
+Wake-up after the bias, amplifier and gm_cell repairs
+-----------------------------------------------------
+
+Two changes bring the wake row back. Node 1 is parked at vref in PD by two nfet_01v8_lvt switches of
+1/0.15 (xpre1p and xpre1n in spice/gmc_lpf2.spice, gate on pd), and the vbp output branch of
+cgm_bias is three times stronger (M8 60/2, MC7 24/1, M7 24/4). The branch keeps its current density,
+so vbp and every unit current stay where they were. It costs two more units, 20 uA at tt.
+cmfb_amp and its layout are unchanged.
+
+Unless a line says otherwise, the figures in this note come from ``signoff sim
+signoff/gmc_lpf2.toml BENCH --corner CORNER`` with the configuration of this branch after the merge
+of main, so gm_cell and cmfb_amp run extracted and the other leaves on their schematics. "Schematic"
+marks runs with ``--schematic``.
+
+What the row read after the merges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With both repairs and the redrawn gm_cell merged, and before the two changes, the wake row read
+1.58 us at tt, 1.54 (ss_cold), 1.08 (ff_hot), 1.09 (ss_cold_lowrc) and 1.53 us (ff_hot_highrc).
+The cmfb_loop bench gave node-1 margins of 53.4 (ss_cold) to 56.7 degrees (ff_hot) and output-loop
+margins of 59.7 to 62.3 degrees, so cmfb_pm_int failed at ss_cold.
+
+A probe copy of the wake deck (scratch, same netlists, not kept) shows where the time goes. At tt
+node 1 floats to 1.71 V in PD. After PD falls, cmfb_amp saturates and slews it down for about
+0.7 us. While it is saturated, gs runs away from cmc and RZ charges CZ, so the integrator winds up.
+Node 1 then undershoots to 0.70 V at 1.6 us with gs 55 mV below cmc (3 mV below at rest), and the
+output CM is back inside 10 mV only at 2.1 us. At ss_cold node 1 floats to 0.78 V, but vbn leads
+vbp by about 0.1 us. In the redrawn gm_cell the fixed loads follow vbn (MND feeds load_bias) and
+the tails follow vbp (MPT feeds tail_bias), so the loads come up first and push node 1 to 1.00 V at
+0.95 us. The amplifier saturates again and winds up in the other direction.
+
+The opened CM loops also show a phase that rises above its DC value (phase_peak in cmfb_loop), the
+sign of a right-half-plane pole. vbp carries MPT in all four gm_cells, MPX in both amplifiers and,
+through RZ, the gate of MPY, so we read the slow path as common-mode current fed back through vbp.
+A stiffer vbp shrinks it. With the vbp branch tripled, the node-1 margin at ss_cold goes from 53.4 to
+65.5 degrees and the output loop at ss_cold and ss_cold_lowrc no longer shows the rise. We did not
+trace the path further.
+
+Trials
+~~~~~~
+
+The first trials ran before the merge of main (gm_cell on its schematic, cmfb_amp extracted), in
+scratch copies of the wake run with ideal switches standing in for the PD switches. Each row gives
+the wake time over the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial (scratch copy of the wake run, ideal switches)
+     - Wake over five corners
+   * - node 1 at vref in PD, nothing else
+     - 0.62 to 1.49 us (ss_cold)
+   * - the same, vbn slowed by 0.5 pF to vss
+     - 0.73 to 1.33 us (ss_cold)
+   * - the same, vbn slowed by 2 pF
+     - 1.51 to 2.84 us (ss_cold_lowrc)
+   * - node 1 at vref, vbp branch 1.5, 2 or 3 times stronger
+     - 0.54 to 0.94, 0.96 and 1.02 us
+   * - node 1 at vref, vbp branch doubled, cmc held at vbp until the start-up detector settles
+     - 0.66 to 1.01 us
+
+Slowing vbn only delays the tails further. Holding cmc at vbp opens the loop for the whole
+start-up, and node 1 then drifts wherever the bias transient leaves it. An ideal hold of cmc and gs
+at vbp until a fixed time was worse still (up to 4.5 us at ss_cold). Before the gm_cell merge we
+also tried a quarter of RZ during start-up (ideal switch), and node 1 then overshot to 1.47 V at
+ss_cold.
+
+We chose three units over two for the loops. On the schematic, with the vbp branch doubled, the
+output loop at ff_hot kept 61.7 degrees, and with three units 62.6 (cmfb_loop, ff_hot, schematic).
+The PD switches matter less for the worst corner but remove a start that leakage sets. Without them
+and with the tripled branch, the extracted runs give 0.59 to 0.94 us, but the schematic runs give
+1.52 us at ss_cold against 1.34 us with them.
+
+Results
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake (us)
+     - Wake, schematic (us)
+     - Node-1 margin (deg)
+     - Node-1 margin, schematic
+     - Output margin (deg)
+     - Output margin, schematic
+   * - tt
+     - 0.54
+     - 0.86
+     - 65.2
+     - 65.9
+     - 65.0
+     - 66.4
+   * - ss_cold
+     - 1.01
+     - 1.34
+     - 65.5
+     - 65.9
+     - 70.2
+     - 71.3
+   * - ff_hot
+     - 0.83
+     - 0.91
+     - 63.5
+     - 64.6
+     - 60.9
+     - 62.6
+   * - ss_cold_lowrc
+     - 0.84
+     - 0.99
+     - 64.1
+     - 64.7
+     - 67.1
+     - 68.3
+   * - ff_hot_highrc
+     - 0.65
+     - 1.07
+     - 66.2
+     - 67.0
+     - 65.1
+     - 66.5
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_start_us
+     - peak_over_live
+     - Live reference (uA)
+     - n1cm_mv
+     - outcm_mv
+   * - tt
+     - 0.43
+     - 1.10
+     - 58.99
+     - 901.2
+     - 901.2
+   * - ss_cold
+     - 0.63
+     - 1.41
+     - 38.86
+     - 900.4
+     - 900.4
+   * - ff_hot
+     - 0.40
+     - 1.00
+     - 88.41
+     - 901.8
+     - 901.8
+   * - ss_cold_lowrc
+     - 0.49
+     - 1.10
+     - 60.51
+     - 900.1
+     - 900.1
+   * - ff_hot_highrc
+     - 0.46
+     - 1.00
+     - 53.48
+     - 901.6
+     - 901.6
+
+The start-up figures come from the startup bench and the CM levels from the hd3 bench. Note that
+peak_over_live is taken over a live value that now holds the two extra units. The wake row at the
+temperature crossings (``--at temp=85`` at tt, ss_cold and ss_cold_lowrc, ``--at temp=-40`` at tt,
+ff_hot and ff_hot_highrc) reads 0.62 to 1.21 us, the highest at ss_cold_lowrc and 85 C.
+
+The PD current is 0.46 uA at ff_hot (pd bench) and the supply current 0.529 mA at tt (supply
+bench). ``signoff sim signoff/gmc_lpf2.toml offset --corner tt --samples 30`` gives 11.6 mV at
+3 sigma, and every sample carries the tone and settles its output CM between 888 and 911 mV.
+``signoff run signoff/gmc_lpf2.toml --only faults`` still catches both injector faults, and
+``signoff run signoff/cmfb_amp.toml`` ends in SIGNOFF PASS with the output loop at 61.1 to 70.4
+degrees (cmfb_amp extracted, the rest on schematics).
+
+The cutoff at ff_hot_highrc reads 3.584 MHz at 1.62 V and 3.623 MHz with ``--at vdd=1.98``, a
+move of 1.08%, which misses the 1% we hold. The same runs before the two changes gave 3.584 and
+3.622 MHz (1.07%), so the step came with the merged gm_cell. The bias units move 0.25% (tail) and
+0.30% (load) over the same supply step (``signoff sim benches/diag/diag.toml cgm_bias_supply
+--corner ff_hot_highrc --schematic``), as before, and the rest lies in the core.

@@ -17,6 +17,13 @@ xgin vdd vss inp inn n1p n1n cmc1_load vbp vbn gm_cell
 xgfb vdd vss outn outp n1p n1n cmc1_load vbp vbn gm_cell
 xcm1 vdd vss n1p n1n vref cmc1_amp vbn vbp pd pdb cmfb_amp
 
+* node 1 parked at vref in PD. Left floating it sits at 1.71 V at tt, and cmfb_amp then winds
+* up its RZ CZ integrator while it slews node 1 back after the wake.
+xpre1p n1p pd vref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+xpre1n n1n pd vref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
+
 * C1 per side, 4 x 1.10 pF MIM plus the node's parasitics: f3db 4.82 MHz at tt
 xc1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1
 xc1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1

@@ -11,7 +11,8 @@ once for startup_ramp.
 The reference is read as the supply current of the bias cell (its vdd_bias pin), against the live
 value from a guided operating point of a second copy. The figures below come from
 ``signoff run signoff/gmc_lpf2.toml --only faults`` on the schematic netlists (startup bench, post
-script output of the faulted copy).
+script output of the faulted copy). The vbp branch of cgm_bias now carries three units, so the live
+reference is higher than in the earlier table (58.99 against 39.24 uA at tt).
 
 .. list-table::
    :header-rows: 1
@@ -22,30 +23,30 @@ script output of the faulted copy).
      - ramp_ratio
      - peak_over_live
    * - tt
-     - 39.24
+     - 58.99
      - 22.50
-     - 0.0004
-     - 0.16
+     - 0.0006
+     - 0.11
    * - ss_cold
-     - 25.70
+     - 38.86
      - 22.50
      - 0.0000
-     - 0.21
-   * - ff_hot
-     - 59.06
-     - 22.50
-     - 1.0000
-     - 0.12
-   * - ss_cold_lowrc
-     - 40.05
-     - 22.50
-     - 0.0000
-     - 0.14
-   * - ff_hot_highrc
-     - 35.70
-     - 22.50
-     - 1.0000
      - 0.15
+   * - ff_hot
+     - 88.41
+     - 22.50
+     - 1.0000
+     - 0.09
+   * - ss_cold_lowrc
+     - 60.51
+     - 22.50
+     - 0.0000
+     - 0.10
+   * - ff_hot_highrc
+     - 53.48
+     - 22.50
+     - 1.0000
+     - 0.11
 
 With PD falling, the reference stays dead at every corner for the whole 22.5 us that the run
 watches, so t_start_us reads that bound and fails the 1 us row. The peak figure is the PD
