@@ -615,7 +615,8 @@ With both repairs and the redrawn gm_cell merged, and before the two changes, th
 The cmfb_loop bench gave node-1 margins of 53.4 (ss_cold) to 56.7 degrees (ff_hot) and output-loop
 margins of 59.7 to 62.3 degrees, so cmfb_pm_int failed at ss_cold.
 
-A probe copy of the wake deck (scratch, same netlists, not kept) shows where the time goes. At tt
+A probe copy of the wake deck (scratch, same netlists, not kept) shows where the time goes. Its
+times count from the start of the run, and PD falls at 0.5 us. At tt
 node 1 floats to 1.71 V in PD. After PD falls, cmfb_amp saturates and slews it down for about
 0.7 us. While it is saturated, gs runs away from cmc and RZ charges CZ, so the integrator winds up.
 Node 1 then undershoots to 0.70 V at 1.6 us with gs 55 mV below cmc (3 mV below at rest), and the
@@ -654,7 +655,8 @@ the wake time over the five corners:
    * - node 1 at vref, vbp branch doubled, cmc held at vbp until the start-up detector settles
      - 0.66 to 1.01 us
 
-Slowing vbn only delays the tails further. Holding cmc at vbp opens the loop for the whole
+Slowing vbn helped the ss corners a little and slowed the others, and a larger capacitor made
+every corner slower. Holding cmc at vbp opens the loop for the whole
 start-up, and node 1 then drifts wherever the bias transient leaves it. An ideal hold of cmc and gs
 at vbp until a fixed time was worse still (up to 4.5 us at ss_cold). Before the gm_cell merge we
 also tried a quarter of RZ during start-up (ideal switch), and node 1 then overshot to 1.47 V at
@@ -758,14 +760,16 @@ Results
 The start-up figures come from the startup bench and the CM levels from the hd3 bench. Note that
 peak_over_live is taken over a live value that now holds the two extra units. The wake row at the
 temperature crossings (``--at temp=85`` at tt, ss_cold and ss_cold_lowrc, ``--at temp=-40`` at tt,
-ff_hot and ff_hot_highrc) reads 0.62 to 1.21 us, the highest at ss_cold_lowrc and 85 C.
+ff_hot and ff_hot_highrc) reads 0.62 to 1.21 us, the highest at ss_cold_lowrc and 85 C, and ff_hot_highrc at 1.98 V reads
+0.53 us.
 
 The PD current is 0.46 uA at ff_hot (pd bench) and the supply current 0.529 mA at tt (supply
 bench). ``signoff sim signoff/gmc_lpf2.toml offset --corner tt --samples 30`` gives 11.6 mV at
 3 sigma, and every sample carries the tone and settles its output CM between 888 and 911 mV.
 ``signoff run signoff/gmc_lpf2.toml --only faults`` still catches both injector faults, and
 ``signoff run signoff/cmfb_amp.toml`` ends in SIGNOFF PASS with the output loop at 61.1 to 70.4
-degrees (cmfb_amp extracted, the rest on schematics).
+degrees (cmfb_amp extracted, the rest on schematics). The whole ``signoff run signoff/gmc_lpf2.toml`` ends in
+SIGNOFF OPEN, and model_hd3 is the only row that fails, as the pending list says.
 
 The cutoff at ff_hot_highrc reads 3.584 MHz at 1.62 V and 3.623 MHz with ``--at vdd=1.98``, a
 move of 1.08%, which misses the 1% we hold. The same runs before the two changes gave 3.584 and
