@@ -629,8 +629,11 @@ The opened CM loops also show a phase that rises above its DC value (phase_peak 
 sign of a right-half-plane pole. vbp carries MPT in all four gm_cells, MPX in both amplifiers and,
 through RZ, the gate of MPY, so we read the slow path as common-mode current fed back through vbp.
 A stiffer vbp shrinks it. With the vbp branch tripled, the node-1 margin at ss_cold goes from 53.4 to
-65.5 degrees and the output loop at ss_cold and ss_cold_lowrc no longer shows the rise. We did not
-trace the path further.
+65.5 degrees and the output loop at ss_cold and ss_cold_lowrc no longer shows the rise. In trial
+netlists run through cmfb_loop, four units took the rise out of the output loop at all five corners
+but left it in the node-1 loop and added about one degree, and a vbn branch of three units (M5 and
+MC5 120 wide, M6 18/1) left the node-1 rise as it was at ss_cold and tt. So the node-1 loop has a
+second slow path that we did not trace, and we stayed at three units on vbp alone.
 
 Trials
 ~~~~~~
