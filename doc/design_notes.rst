@@ -611,24 +611,24 @@ What the row read after the merges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With both repairs and the redrawn gm_cell merged, and before the two changes, the wake row read
-1.58 us at tt, 1.54 (ss_cold), 1.08 (ff_hot), 1.09 (ss_cold_lowrc) and 1.53 us (ff_hot_highrc).
-The cmfb_loop bench gave node-1 margins of 53.4 (ss_cold) to 56.7 degrees (ff_hot) and output-loop
-margins of 59.7 to 62.3 degrees, so cmfb_pm_int failed at ss_cold.
+1.58 us at tt, 1.54 (ss_cold), 1.08 (ff_hot), 1.09 (ss_cold_lowrc) and 1.53 us (ff_hot_highrc). The
+cmfb_loop bench gave node-1 margins of 53.4 (ss_cold) to 56.7 degrees (ff_hot) and output-loop
+margins of 59.7 to 62.3 degrees, so cmfb_pm_int failed at ss_cold and ss_cold_lowrc.
 
 A probe copy of the wake deck (scratch, same netlists, not kept) shows where the time goes. Its
-times count from the start of the run, and PD falls at 0.5 us. At tt
-node 1 floats to 1.71 V in PD. After PD falls, cmfb_amp saturates and slews it down for about
-0.7 us. While it is saturated, gs runs away from cmc and RZ charges CZ, so the integrator winds up.
-Node 1 then undershoots to 0.70 V at 1.6 us with gs 55 mV below cmc (3 mV below at rest), and the
-output CM is back inside 10 mV only at 2.1 us. At ss_cold node 1 floats to 0.78 V, but vbn leads
-vbp by about 0.1 us. In the redrawn gm_cell the fixed loads follow vbn (MND feeds load_bias) and
-the tails follow vbp (MPT feeds tail_bias), so the loads come up first and push node 1 to 1.00 V at
-0.95 us. The amplifier saturates again and winds up in the other direction.
+times count from the start of the run, and PD falls at 0.5 us. At tt node 1 floats to 1.71 V in PD.
+After PD falls, cmfb_amp saturates and slews it down for about 0.7 us. While it is saturated, gs
+runs away from cmc and RZ charges CZ, so the integrator winds up. Node 1 then undershoots to 0.70 V
+at 1.6 us with gs 55 mV below cmc (3 mV below at rest), and the output CM is back inside 10 mV only
+at 2.1 us. At ss_cold node 1 floats to 0.78 V, but vbn leads vbp by about 0.1 us. In the redrawn
+gm_cell the fixed loads follow vbn (MND feeds load_bias) and the tails follow vbp (MPT feeds
+tail_bias), so the loads come up first and push node 1 to 1.00 V at 0.95 us. The amplifier saturates
+again and winds up in the other direction.
 
 The opened CM loops also show a phase that rises above its DC value (phase_peak in cmfb_loop), the
 sign of a right-half-plane pole. vbp carries MPT in all four gm_cells, MPX in both amplifiers and,
-through RZ, the gate of MPY, so we read the slow path as common-mode current fed back through vbp.
-A stiffer vbp shrinks it. With the vbp branch tripled, the node-1 margin at ss_cold goes from 53.4 to
+through RZ, the gate of MPY, so we read the slow path as common-mode current fed back through vbp. A
+stiffer vbp shrinks it. With the vbp branch tripled, the node-1 margin at ss_cold goes from 53.4 to
 65.5 degrees and the output loop at ss_cold and ss_cold_lowrc no longer shows the rise. In trial
 netlists run through cmfb_loop, four units took the rise out of the output loop at all five corners
 but left it in the node-1 loop and added about one degree, and a vbn branch of three units (M5 and
@@ -658,12 +658,11 @@ the wake time over the five corners:
    * - node 1 at vref, vbp branch doubled, cmc held at vbp until the start-up detector settles
      - 0.66 to 1.01 us
 
-Slowing vbn helped the ss corners a little and slowed the others, and a larger capacitor made
-every corner slower. Holding cmc at vbp opens the loop for the whole
-start-up, and node 1 then drifts wherever the bias transient leaves it. An ideal hold of cmc and gs
-at vbp until a fixed time was worse still (up to 4.5 us at ss_cold). Before the gm_cell merge we
-also tried a quarter of RZ during start-up (ideal switch), and node 1 then overshot to 1.47 V at
-ss_cold.
+Slowing vbn helped the ss corners a little and slowed the others, and a larger capacitor made every
+corner slower. Holding cmc at vbp opens the loop for the whole start-up, and node 1 then drifts
+wherever the bias transient leaves it. An ideal hold of cmc and gs at vbp until a fixed time was
+worse still (up to 4.5 us at ss_cold). Before the gm_cell merge we also tried a quarter of RZ during
+start-up (ideal switch), and node 1 then overshot to 1.47 V at ss_cold.
 
 We chose three units over two for the loops. On the schematic, with the vbp branch doubled, the
 output loop at ff_hot kept 61.7 degrees, and with three units 62.6 (cmfb_loop, ff_hot, schematic).
@@ -763,23 +762,23 @@ Results
 The start-up figures come from the startup bench and the CM levels from the hd3 bench. Note that
 peak_over_live is taken over a live value that now holds the two extra units. The wake row at the
 temperature crossings (``--at temp=85`` at tt, ss_cold and ss_cold_lowrc, ``--at temp=-40`` at tt,
-ff_hot and ff_hot_highrc) reads 0.62 to 1.21 us, the highest at ss_cold_lowrc and 85 C, and ff_hot_highrc at 1.98 V reads
-0.53 us.
+ff_hot and ff_hot_highrc) reads 0.62 to 1.21 us, the highest at ss_cold_lowrc and 85 C, and
+ff_hot_highrc at 1.98 V reads 0.53 us.
 
-The PD current is 0.46 uA at ff_hot (pd bench) and the supply current 0.529 mA at tt (supply
-bench). ``signoff sim signoff/gmc_lpf2.toml offset --corner tt --samples 30`` gives 11.6 mV at
-3 sigma, and every sample carries the tone and settles its output CM between 888 and 911 mV.
-``signoff run signoff/gmc_lpf2.toml --only faults`` still catches both injector faults, and
-``signoff run signoff/cmfb_amp.toml`` ends in SIGNOFF PASS with the output loop at 61.1 to 70.4
-degrees (cmfb_amp extracted, the rest on schematics). The whole ``signoff run signoff/gmc_lpf2.toml`` ends in
-SIGNOFF OPEN, and model_hd3 is the only row that fails, as the pending list says.
+The PD current is 0.46 uA at ff_hot (pd bench) and the supply current 0.529 mA at tt (supply bench).
+``signoff sim signoff/gmc_lpf2.toml offset --corner tt --samples 30`` gives 11.6 mV at 3 sigma, and
+every sample carries the tone and settles its output CM between 888 and 911 mV. ``signoff run
+signoff/gmc_lpf2.toml --only faults`` still catches both injector faults, and ``signoff run
+signoff/cmfb_amp.toml`` ends in SIGNOFF PASS with the output loop at 61.1 to 70.4 degrees (cmfb_amp
+extracted, the rest on schematics). The whole ``signoff run signoff/gmc_lpf2.toml`` ends in SIGNOFF
+OPEN, and model_hd3 is the only row that fails, as the pending list says.
 
-The cutoff at ff_hot_highrc reads 3.584 MHz at 1.62 V and 3.623 MHz with ``--at vdd=1.98``, a
-move of 1.08%, which misses the 1% we hold. The same runs before the two changes gave 3.584 and
-3.622 MHz (1.07%), so the step came with the merged gm_cell. The bias units move 0.25% (tail) and
-0.30% (load) over the same supply step (``signoff sim benches/diag/diag.toml cgm_bias_supply
---corner ff_hot_highrc --schematic``), as before, and the rest lies in the core. Part of it is the
-tail feeder MPT in gm_cell, a 20/2 PMOS without a cascode whose drain sits one Vgs above vss, so its
-Vds follows the supply. On the schematic the ac bench moves the cutoff from 3.628 to 3.667 MHz
-(1.05%), and with MPT at 40/4 and the vbp diode M8 at 120/4 to keep the mirror matched, from 3.621
-to 3.653 MHz (0.90%, trial netlists). MPT belongs to gm_cell, so we left both as they are.
+The cutoff at ff_hot_highrc reads 3.584 MHz at 1.62 V and 3.623 MHz with ``--at vdd=1.98``, a move
+of 1.08%, which misses the 1% we hold. The same runs before the two changes gave 3.584 and 3.622 MHz
+(1.07%), so the step came with the merged gm_cell. The bias units move 0.25% (tail) and 0.30% (load)
+over the same supply step (``signoff sim benches/diag/diag.toml cgm_bias_supply --corner
+ff_hot_highrc --schematic``), as before, and the rest lies in the core. Part of it is the tail
+feeder MPT in gm_cell, a 20/2 PMOS without a cascode whose drain sits one Vgs above vss, so its Vds
+follows the supply. On the schematic the ac bench moves the cutoff from 3.628 to 3.667 MHz (1.05%),
+and with MPT at 40/4 and the vbp diode M8 at 120/4 to keep the mirror matched, from 3.621 to
+3.653 MHz (0.90%, trial netlists). MPT belongs to gm_cell, so we left both as they are.
