@@ -782,3 +782,175 @@ feeder MPT in gm_cell, a 20/2 PMOS without a cascode whose drain sits one Vgs ab
 follows the supply. On the schematic the ac bench moves the cutoff from 3.628 to 3.667 MHz (1.05%),
 and with MPT at 40/4 and the vbp diode M8 at 120/4 to keep the mirror matched, from 3.621 to
 3.653 MHz (0.90%, trial netlists). MPT belongs to gm_cell, so we left both as they are.
+
+The cutoff's supply step and the tail feeder's length
+-----------------------------------------------------
+
+MPT in gm_cell is now 30/3 and the vbp diode M8 in cgm_bias 90/3, so the diode is still three MPT
+units and vbp keeps its current density. MPT's drain sits one Vgs of MTB above vss, so its Vds
+follows the supply, and the longer channel halves most of what that does to the tails. The layout
+of gm_cell places MPT at 15/3 with two fingers in the load row, and nothing else in the cell moved.
+
+Unless a line says otherwise, the figures come from ``signoff sim signoff/gmc_lpf2.toml BENCH
+--corner CORNER`` on this branch, with gm_cell and cmfb_amp extracted and the other leaves on their
+schematics. "Schematic" marks runs with ``--schematic``.
+
+Attempts
+~~~~~~~~
+
+We tried three ways. Each row gives the cutoff at ff_hot_highrc at 1.62 V and with ``--at
+vdd=1.98`` (ac bench), and the wake time at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cutoff, 1.62 / 1.98 V (MHz)
+     - Step
+     - Wake at ss_cold (us)
+   * - MPT 40/4, M8 120/4, extracted
+     - 3.5762 / 3.6090
+     - 0.92%
+     - 1.55
+   * - MPT 40/4, M8 120/4, schematic
+     - 3.6208 / 3.6534
+     - 0.90%
+     - 0.55
+   * - cascode MPTC 48/0.5 on vcasc, schematic
+     - 3.5930 / 3.6221
+     - 0.81%
+     - 1.59
+   * - the same, extracted
+     - not run
+     - not run
+     - 1.62
+   * - cascode MPTC 48/0.5 on its own diode MBT 0.42/1, schematic
+     - 3.6139 / 3.6419
+     - 0.78%
+     - 1.52
+   * - MPT 30/3, M8 90/3, schematic
+     - 3.6232 / 3.6576
+     - 0.95%
+     - not run
+   * - MPT 30/3, M8 90/3, extracted (kept)
+     - 3.5788 / 3.6135
+     - 0.97%
+     - 0.68
+
+The first attempt meets the step but misses the wake. Its vbp carries four times the gate area, in
+M8 and in the four MPTs, so vbp falls about 0.05 us later after PD. A probe copy of the wake deck
+(scratch, ss_cold, not kept) shows that the loads then come up before the tails and push node 1 to
+1.20 V, and the CM loops take 1.55 us to settle (extracted). On the schematic the same change gave
+0.55 us, because node 2 and the output float to other levels in PD, so we judge the wake row only on
+the extracted runs. The row also read 1.14 us at ss_cold_lowrc and 0.98 us at ff_hot_highrc.
+
+The cascode leaves vbp alone, but it squeezes MPT. With its gate on vcasc, MPT keeps only
+Vsg(MB) - Vsg(MPTC), about 0.2 V at ss_cold, and the tails lose about 5% (idd_op from 483 to 469 uA
+at ff_hot_highrc, schematic). A second diode (MBT 0.42/1 with a 3/1 sink on vbn, 5 uA) gave MPT
+0.40 V, but the tails still ran about 3% below the fixed share of the loads. cmc1 then settles
+22 mV higher and the CM loops ring longer. With MPT widened to 20.6 to make that up, the wake deck's
+reference copy came out of its operating point with the output CM at 0.59 V and the row failed, so
+we dropped the cascode.
+
+Results with MPT 30/3
+~~~~~~~~~~~~~~~~~~~~~
+
+The step at ff_hot_highrc is 0.97% (3.5788 to 3.6135 MHz). ff_hot at -40 C and 1.98 V (``--corner
+ff_hot --at temp=-40 --at vdd=1.98``) reads 6.398 MHz and ss_cold_lowrc 6.310 MHz, against 6.41 and
+6.30 MHz before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake (us)
+     - Node-1 margin (deg)
+     - Node-1 margin, schematic
+     - Output margin (deg)
+     - Output margin, schematic
+     - HD3 (dBc)
+     - n1cm_mv
+     - outcm_mv
+   * - tt
+     - 0.77
+     - 65.3
+     - 66.0
+     - 65.9
+     - 67.2
+     - -68.95
+     - 901.2
+     - 901.2
+   * - ss_cold
+     - 0.68
+     - 65.6
+     - 66.1
+     - 69.8
+     - 70.9
+     - -59.34
+     - 900.3
+     - 900.3
+   * - ff_hot
+     - 0.89
+     - 64.3
+     - 65.1
+     - 63.0
+     - 64.5
+     - -79.74
+     - 902.2
+     - 902.2
+   * - ss_cold_lowrc
+     - 0.59
+     - 64.2
+     - 64.8
+     - 66.9
+     - 68.1
+     - -66.36
+     - 900.1
+     - 900.1
+   * - ff_hot_highrc
+     - 1.06
+     - 66.4
+     - 67.1
+     - 66.4
+     - 67.7
+     - -66.77
+     - 901.8
+     - 901.8
+
+The worst wake moved from ss_cold (1.01 us) to ff_hot_highrc (1.06 us), which is 0.05 us over the
+1 us we aimed for and well inside the 2 us row. The gain row reads -0.28 to -0.36 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_start_us
+     - peak_over_live
+     - Least headroom (mV)
+   * - tt
+     - 0.52
+     - 1.22
+     - 84.3
+   * - ss_cold
+     - 0.68
+     - 1.55
+     - 52.6
+   * - ff_hot
+     - 0.29
+     - 1.00
+     - 103.5
+   * - ss_cold_lowrc
+     - 0.56
+     - 1.22
+     - 58.2
+   * - ff_hot_highrc
+     - 0.34
+     - 1.00
+     - 73.4
+
+Start-up comes from the startup bench and the headroom from ``make diag BENCH=hd3_headroom
+CORNER=C`` (schematic). The smallest margin is the trim loads of the second integrator at ss_cold.
+The PD current is 0.46 uA at ff_hot (pd bench), the supply current 0.527 mA at tt (supply bench),
+and ``--samples 30`` at tt gives an offset of 11.6 mV at 3 sigma. ``signoff run signoff/gm_cell.toml``
+ends in SIGNOFF PASS, and ``signoff run signoff/gmc_lpf2.toml --only faults`` still catches both
+injector faults.

@@ -186,7 +186,7 @@ place MP2B pfet_01v8_lvt 24 4 2 52.45 [expr {$y_load_bottom + 12}]
 place MP1B pfet_01v8_lvt 24 4 2 64.95 [expr {$y_load_bottom + 12}]
 place MC2 pfet_01v8_lvt 6 2 2 75.15 [expr {$y_load_bottom + 3}]
 place MPD pfet_01v8_lvt 20 4 2 85.35 [expr {$y_load_bottom + 10}]
-place MPT pfet_01v8_lvt 10 2 2 95.55 [expr {$y_load_bottom + 5}]
+place MPT pfet_01v8_lvt 15 3 2 96.85 [expr {$y_load_bottom + 7.5}]
 
 # vss: ring metal of the tail row, the resistors and the pair row
 set y_vss [ring_y MT1A]

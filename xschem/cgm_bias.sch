@@ -143,8 +143,8 @@ N 500 240 620 240 {}
 N 620 240 740 240 {}
 N 740 240 860 240 {}
 C {lab_wire.sym} 200 240 0 0 {name=l11 lab=loop_n}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -300 0 0 {name=M8 L=2 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {60/2 diode: three units, so vbp settles
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -300 0 0 {name=M8 L=3 W=90 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {90/3 diode: three units of MPT's 30/3, so vbp settles
 with vbn after PD and stays stiff against
 the CM amplifiers} 940 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 60 0 1 {name=MC7 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

@@ -169,8 +169,10 @@ N 1520 130 1520 800 {lab=vss}
 N 1820 130 1820 800 {lab=vss}
 
 T {bias branches: tail replica from vbp, load replica from vbn, cascode replica from vbn} 2100 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -620 0 0 {name=MPT L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {20/2: vbp unit, 10 uA} 2240 -680 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -620 0 0 {name=MPT L=3 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {30/3: vbp unit, 10 uA. Its Vds follows vdd,} 2240 -680 0 0 0.16 0.16 {}
+T {so L = 3 keeps the cutoff's supply step} 2240 -664 0 0 0.16 0.16 {}
+T {under 1%, and M8 in cgm_bias is 90/3 to match} 2240 -648 0 0 0.16 0.16 {}
 C {lab_pin.sym} 2180 -620 0 0 {name=l39 lab=vbp}
 C {lab_pin.sym} 2220 -620 0 1 {name=l40 lab=vdd}
 N 2220 -700 2220 -650 {lab=vdd}
