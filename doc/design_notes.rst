@@ -788,7 +788,7 @@ The cutoff's supply step and the tail feeder's length
 
 MPT in gm_cell is now 30/3 and the vbp diode M8 in cgm_bias 90/3, so the diode is still three MPT
 units and vbp keeps its current density. MPT's drain sits one Vgs of MTB above vss, so its Vds
-follows the supply, and the longer channel halves most of what that does to the tails. The layout
+follows the supply, and the longer channel lowers its output conductance. The layout
 of gm_cell places MPT at 15/3 with two fingers in the load row, and nothing else in the cell moved.
 
 Unless a line says otherwise, the figures come from ``signoff sim signoff/gmc_lpf2.toml BENCH

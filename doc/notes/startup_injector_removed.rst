@@ -12,7 +12,8 @@ The reference is read as the supply current of the bias cell (its vdd_bias pin),
 value from a guided operating point of a second copy. The figures below come from
 ``signoff run signoff/gmc_lpf2.toml --only faults`` on the schematic netlists (startup bench, post
 script output of the faulted copy). The vbp branch of cgm_bias now carries three units, so the live
-reference is higher than in the earlier table (58.99 against 39.24 uA at tt).
+reference is higher than in the earlier table (58.99 against 39.24 uA at tt). The table was rerun with
+M8 at 90/3 and MPT at 30/3, and only the ramp ratio at tt moved (0.0006 before).
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ reference is higher than in the earlier table (58.99 against 39.24 uA at tt).
    * - tt
      - 58.99
      - 22.50
-     - 0.0006
+     - 0.0004
      - 0.11
    * - ss_cold
      - 38.86
