@@ -6,10 +6,11 @@ from the requirements and the plan, and each finding was checked against the kit
 the algebra before the plan was changed. This table keeps the findings, what we changed, and the
 test or run that now covers each one. A second reading of the plan later added case S1.
 
-Figures quoted here come from ``signoff run signoff/gmc_lpf2.toml`` (schematic netlists, the five
-locked corners) unless the row names another run. The load cascode in gm_cell was added after the
-review, to meet the typical gain row (see design_notes.rst). It has had no review of its own beyond
-the runs named there.
+Figures quoted in the first table come from ``signoff run signoff/gmc_lpf2.toml`` on the first cut
+(schematic netlists, the five locked corners) unless the row names another run. The second table
+holds the findings of the review of the first cut, R10 to R18, and its figures come from the run
+that now covers each one, with gm_cell and cmfb_amp extracted from their layouts and cgm_bias and
+sf_buffer on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +56,8 @@ the runs named there.
        5 to 30 mV at ff_hot at the signal peak, where it shunts the degeneration.
      - serious
      - Headroom budget at both corners, typical tail Vdsat at most 0.115 V.
-     - hd3 bench prints the least Vds - Vdsat of every tail and sink over the tone (gm_cell tails
-       160 mV at tt, 102 mV at the S1 crossing); hd3 row at ff_hot
+     - hd3_headroom diagnostic deck (``make diag BENCH=hd3_headroom``) prints the least Vds - Vdsat
+       of every tail, load, cascode and sink over the tone; hd3 row at ff_hot
    * - R5
      - The model holds only cubic transconductors, so buffer or load distortion near -60 dBc would
        put the model 13 dB off. A numerical spur 7 dB under -73 dBc moves the figure by 3.2 dB.
@@ -87,8 +88,8 @@ the runs named there.
      - serious
      - Loss budget of 1.5 uS per side. PMOS loads split into a fixed part from vbp and a small part
        from cmc. No resistive CM sensing at nodes 1 and 2.
-     - ac bench prints H(0), the loads' and the pair's gds and the cascoded load's conductance
-       (go_load_us, 0.06 uS at tt); hd3 bench gives the gain rows
+     - ac bench prints H(0); the ac_loads diagnostic deck prints the loads' and the pair's gds and
+       the cascoded load's conductance (go_load_us); hd3 bench gives the gain rows
    * - R9
      - Without a pdb port, the cmfb_amp pull-up on cmc in PD could only be an NMOS, which stops near
        1.33 V at ff_hot and leaves the PMOS loads partly on.
@@ -103,3 +104,87 @@ the runs named there.
        tail margin there, because the lvt pair leaves its sources higher than the budget assumed,
        and HD3 is -63.6 dBc, so no row was added.
      - ``make crossings``, results in doc/crossings.txt
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer would read it at a design review: its netlists, its decks, and
+the waveforms and logs of one whole sign-off run. These findings stood between that cut and a drawn,
+extracted core with margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The cutoff was centred about 2% low, with 0.3% left at ff_hot_highrc, and it moved 2.1%
+       between 1.62 and 1.98 V there, 0.9% of it from the reference current's supply dependence.
+     - serious
+     - C1 and C2 scaled together on the extracted netlist to put the extremes about equally far
+       inside the window. cgm_bias got cascoded 40/4 mirrors, so its unit currents move 0.25 to
+       0.43% over the supply range (cgm_bias_supply block bench).
+     - cutoff row at the five corners with gm_cell and cmfb_amp extracted: FIG_CUTOFF; the recorded
+       crossings in doc/crossings.txt (``make crossings``): FIG_CROSS; ff_hot_highrc at 1.98 V:
+       FIG_SUPPLY
+   * - R11
+     - The node-2 load cascodes left saturation over the tone (-5 mV at ss_cold_lowrc, -43 mV at
+       ff_hot_highrc), because vcasc came from a diode at 15 times their current density.
+     - serious
+     - vcasc from a 0.7/0.5 replica at the cascode's own length. The cascodes are 184/0.5 and the
+       fixed loads 96/4.
+     - hd3_headroom diagnostic deck at the five corners: every tail, load and cascode at least
+       FIG_HEAD over the tone. Missed at the ss_cold_lowrc crossing moved to 85 C, where the
+       node-2 cascodes keep FIG_HEAD85 (three recorded attempts in design_notes.rst, HD3 there
+       FIG_HD385)
+   * - R12
+     - The output offset was 27.8 mV at 3 sigma, mostly from the node-1 fixed loads and the tails.
+     - serious
+     - Tails and fixed loads at about four times the area, each mirroring a local diode of its own
+       length.
+     - offset stretch row, 30 fixed-seed samples at tt: FIG_OFFSET
+   * - R13
+     - cmfb_amp was two pairs into a diode (gain 1.23), and the output CM loop had 27 to 30 dB of
+       gain, so the output sat 17.8 mV under 0.9 V at ss_cold.
+     - serious
+     - Folded amplifier with a cascoded output branch and an RC zero on its fy source (RZ on vbp,
+       CZ to cmc), drawn and extracted. The vbp branch of cgm_bias is three units strong, so vbp
+       does not carry common-mode current back into the loops.
+     - cmfb_loop at the five corners: FIG_PM; hd3 bench n1cm_mv and outcm_mv: FIG_CM;
+       ``signoff run signoff/cmfb_amp.toml`` (the output loop with the cell extracted)
+   * - R14
+     - The leaf schematics were typed out by a script as unwired grids joined by labels.
+     - serious
+     - Each leaf is a wired xschem schematic in its topology, with size reasons beside the devices.
+       The script and its comparison test are gone.
+     - reading the sheets; ``make netlists``; LVS of gm_cell and cmfb_amp against their sheets
+   * - R15
+     - The hd3 and ac row benches read device parameters inside gm_cell, which an extracted cell
+       renumbers.
+     - serious
+     - Row benches read node voltages and port currents only. Device prints live in diagnostic
+       decks under benches/diag/, run on the schematic. The startup bench reads the reference as
+       the bias cell's supply current through the core's vdd_bias pin.
+     - every row of ``signoff run signoff/gmc_lpf2.toml`` with gm_cell and cmfb_amp extracted
+   * - R16
+     - The start-up injector drove the reference to 7 to 9.5 times its live current on every wake.
+     - minor
+     - A weaker injector (0.42/6) on the cascode gate.
+     - startup bench print peak_over_live: FIG_PEAK
+   * - R17
+     - Block figures in the docs came from decks that were not kept.
+     - minor
+     - Block benches kept under benches/ and run by ``make sim BENCH=NAME``: gm_cell_dc,
+       cmfb_amp_dc, sf_buffer_gain, cgm_bias_supply.
+     - reading; each block figure in the docs names its bench
+   * - R18
+     - The ac bench gave a cutoff without checking that the filter passes, and the offset bench
+       guarded only the output CM.
+     - minor
+     - ac gives no cutoff unless H(0) is within 1 dB of 0 dB. offset gives no figure unless 0.15 to
+       0.25 V peak to peak of the tone came through in the same run, and the CM is near 0.9 V.
+     - with the start-up injector removed (tt, schematic) both give no figure (design_notes.rst)
