@@ -1,10 +1,14 @@
 Design notes
 ============
 
-Each note below is a failure we met while building the first cut, with its cause and the fix.
-Figures come from ``signoff sim signoff/gmc_lpf2.toml BENCH --corner CORNER`` on the schematic
-netlists unless a note says otherwise. Where a note names a block testbench, the cell was simulated
-alone with a stand-in bias, on its schematic, in a deck that was not kept in the repository.
+Each note below is a failure we met while building the filter, with its cause and the fix. The
+notes up to "Bench traps" belong to the first cut. In them, figures come from ``signoff sim
+signoff/gmc_lpf2.toml BENCH --corner CORNER`` on the schematic netlists unless a note says
+otherwise, and where a note names a block testbench, the cell was simulated alone with a stand-in
+bias, on its schematic, in a deck that was not kept in the repository. The notes after it belong to
+the second cut, which redrew every leaf, drew gm_cell and cmfb_amp, and runs them extracted. Each of
+those names its own runs, and its block figures come from the block benches now kept under
+benches/.
 
 Passband gain short of the typical row
 --------------------------------------
@@ -954,3 +958,44 @@ The PD current is 0.46 uA at ff_hot (pd bench), the supply current 0.527 mA at t
 and ``--samples 30`` at tt gives an offset of 11.6 mV at 3 sigma. ``signoff run signoff/gm_cell.toml``
 ends in SIGNOFF PASS, and ``signoff run signoff/gmc_lpf2.toml --only faults`` still catches both
 injector faults.
+
+Loop margin read as 415 degrees
+-------------------------------
+
+When the repaired gm_cell first met the folded cmfb_amp, the cmfb_loop bench printed pm_int_deg =
+415.4 and pm_out_deg = 420.7 at tt, and both rows passed. The unwrapped loop phase rose from 0 at
+0.01 Hz to +90 degrees by 1 kHz and reached +235 and +241 degrees at crossover, so the opened loops
+had a right-half-plane pole near 30 Hz, and 180 plus that phase is no margin. The closed loops were
+stable, because the Nyquist plot circles -1 once the other way, and the true margins were 55.4 and
+60.7 degrees. The bench now takes the phase lag from its DC value, the long way round when the phase
+has risen, and prints phase_peak_int and phase_peak_out so that the rise shows. The same run then
+gave 53.4 degrees at ss_cold, which failed the row until the vbp branch of cgm_bias was made three
+units strong (see the wake-up note above).
+
+Cutoff centred on the extracted core
+------------------------------------
+
+With gm_cell and cmfb_amp extracted and every change above merged, the cutoff reads 3.579 MHz at
+ff_hot_highrc and 6.310 MHz at ss_cold_lowrc (``signoff run signoff/gmc_lpf2.toml``, ac bench), which
+is 2.2% and 2.9% inside the window, with 4.734 MHz at tt. The recorded crossings (doc/crossings.txt)
+add ff_hot moved to -40 C at 6.398 MHz, 1.6% under the top, and ss_cold moved to 85 C at 3.586 MHz,
+2.5% over the bottom. The highest and lowest of all these are 1.788 apart, while 2% on both ends of
+3.5 to 6.5 MHz allows 1.785, so no scaling of C1 and C2 puts every case 2% inside. Centring on all
+of them would give about 1.9% at both ends and take the locked corners under 2%. We kept the
+capacitors that the gm_cell work set (C1 4 x 23.5 x 23.5 um, C2 2 x 21.8 x 21.8 um per side), which
+holds the five corners over 2% and leaves the ff_hot crossing at 1.6%. The attempts that narrowed
+the spread are the supply-step note above (ff_hot at -40 C went from 6.41 to 6.40 MHz). The rest of
+the spread is the kit's R and C corners with the resistor's tempco, and only a capacitor trim,
+which later work adds, takes it out.
+
+Node-2 cascodes at the hot crossing, after the later changes
+------------------------------------------------------------
+
+The hd3_headroom diagnostic deck (``make diag BENCH=hd3_headroom CORNER=ss_cold_lowrc`` with
+``--at temp=85``, schematic) now gives the node-2 cascodes of gm_int and gm_q 3.9 mV over Vdsat at
+the ss_cold_lowrc crossing moved to 85 C, against 24 mV when the gm_cell note above was written. The
+stronger vbp branch and the longer tail feeder raised the tail current there (the supply bench reads
+0.806 mA at that crossing), and node 2 sits at 1.119 V (hd3 bench print n2cm_mv). HD3 there is
+-65.65 dBc and the gain -0.296 dB, so the row holds with room, but the 50 mV that we hold over the
+tone is missed after the three attempts recorded above. At the five locked corners every tail,
+load and cascode keeps at least 52.6 mV (the node-2 cmc loads at ss_cold).

@@ -128,9 +128,9 @@ extracted core with margin.
      - C1 and C2 scaled together on the extracted netlist to put the extremes about equally far
        inside the window. cgm_bias got cascoded 40/4 mirrors, so its unit currents move 0.25 to
        0.43% over the supply range (cgm_bias_supply block bench).
-     - cutoff row at the five corners with gm_cell and cmfb_amp extracted: FIG_CUTOFF; the recorded
+     - cutoff row at the five corners with gm_cell and cmfb_amp extracted: 3.579 MHz (ff_hot_highrc, 2.2% inside) to 6.310 MHz (ss_cold_lowrc, 2.9% inside); the recorded
        crossings in doc/crossings.txt (``make crossings``): FIG_CROSS; ff_hot_highrc at 1.98 V:
-       FIG_SUPPLY
+       3.579 to 3.614 MHz, 0.97%
    * - R11
      - The node-2 load cascodes left saturation over the tone (-5 mV at ss_cold_lowrc, -43 mV at
        ff_hot_highrc), because vcasc came from a diode at 15 times their current density.
@@ -138,15 +138,15 @@ extracted core with margin.
      - vcasc from a 0.7/0.5 replica at the cascode's own length. The cascodes are 184/0.5 and the
        fixed loads 96/4.
      - hd3_headroom diagnostic deck at the five corners: every tail, load and cascode at least
-       FIG_HEAD over the tone. Missed at the ss_cold_lowrc crossing moved to 85 C, where the
-       node-2 cascodes keep FIG_HEAD85 (three recorded attempts in design_notes.rst, HD3 there
-       FIG_HD385)
+       52.6 mV over the tone. Missed at the ss_cold_lowrc crossing moved to 85 C, where the
+       node-2 cascodes keep 3.9 mV (three recorded attempts in design_notes.rst, HD3 there
+       -65.65 dBc)
    * - R12
      - The output offset was 27.8 mV at 3 sigma, mostly from the node-1 fixed loads and the tails.
      - serious
      - Tails and fixed loads at about four times the area, each mirroring a local diode of its own
        length.
-     - offset stretch row, 30 fixed-seed samples at tt: FIG_OFFSET
+     - offset stretch row, 30 fixed-seed samples at tt: 11.6 mV
    * - R13
      - cmfb_amp was two pairs into a diode (gain 1.23), and the output CM loop had 27 to 30 dB of
        gain, so the output sat 17.8 mV under 0.9 V at ss_cold.
@@ -154,7 +154,7 @@ extracted core with margin.
      - Folded amplifier with a cascoded output branch and an RC zero on its fy source (RZ on vbp,
        CZ to cmc), drawn and extracted. The vbp branch of cgm_bias is three units strong, so vbp
        does not carry common-mode current back into the loops.
-     - cmfb_loop at the five corners: FIG_PM; hd3 bench n1cm_mv and outcm_mv: FIG_CM;
+     - cmfb_loop at the five corners: node-1 loop 64.2 to 66.4 degrees, output loop 63.0 to 69.8 degrees; hd3 bench n1cm_mv and outcm_mv: 900.1 to 902.2 mV;
        ``signoff run signoff/cmfb_amp.toml`` (the output loop with the cell extracted)
    * - R14
      - The leaf schematics were typed out by a script as unwired grids joined by labels.
@@ -174,7 +174,7 @@ extracted core with margin.
      - The start-up injector drove the reference to 7 to 9.5 times its live current on every wake.
      - minor
      - A weaker injector (0.42/6) on the cascode gate.
-     - startup bench print peak_over_live: FIG_PEAK
+     - startup bench print peak_over_live: 1.00 to 1.55 times live
    * - R17
      - Block figures in the docs came from decks that were not kept.
      - minor
