@@ -983,10 +983,31 @@ add ff_hot moved to -40 C at 6.398 MHz, 1.6% under the top, and ss_cold moved to
 3.5 to 6.5 MHz allows 1.785, so no scaling of C1 and C2 puts every case 2% inside. Centring on all
 of them would give about 1.9% at both ends and take the locked corners under 2%. We kept the
 capacitors that the gm_cell work set (C1 4 x 23.5 x 23.5 um, C2 2 x 21.8 x 21.8 um per side), which
-holds the five corners over 2% and leaves the ff_hot crossing at 1.6%. The attempts that narrowed
-the spread are the supply-step note above (ff_hot at -40 C went from 6.41 to 6.40 MHz). The rest of
-the spread is the kit's R and C corners with the resistor's tempco, and only a capacitor trim,
-which later work adds, takes it out.
+holds the five corners over 2% and leaves the ff_hot crossing at 1.6%. The rest of the spread is
+the kit's R and C corners with the resistor's tempco, and only a capacitor trim, which later work
+adds, takes it out.
+
+The top crossing pairs ff devices and low passives with 1.98 V, so the part of the spread that the
+design owns is the cutoff's move with supply. The attempts on it, each recorded in the notes above:
+
+=======  ===========================================================  ==========================  ===================
+Attempt  Change                                                       Cutoff move, ff_hot_highrc  ff_hot at -40 C
+                                                                      1.62 to 1.98 V
+=======  ===========================================================  ==========================  ===================
+1        first cut: plain beta multiplier, L = 2 mirrors              2.1%                        6.374 MHz, centred
+                                                                                                  2% low (schematic)
+2        cgm_bias mirrors cascoded, 40/4 with 40/2 cascodes           1.07 to 1.08%               6.41 MHz
+3        gm_cell tail feeder MPT 30/3, vbp diode M8 90/3              0.97%                       6.398 MHz
+=======  ===========================================================  ==========================  ===================
+
+The spread of corners and crossings went from 1.819 in the first cut (6.374 over 3.504 MHz) to
+1.788. A trial MPT at 40/4 moved the cutoff 0.90% on the schematic, which would take about 0.1% off
+the top crossing, far from the 0.4% it lacks. The ``make crossings`` run that made doc/crossings.txt
+now gives, with gm_cell and cmfb_amp extracted, 6.398 MHz at ff_hot moved to -40 C (1.6% under
+6.5 MHz), 6.121 MHz at ss_cold_lowrc moved to 85 C, 3.586 MHz at ss_cold moved to 85 C, 3.689 MHz
+at ff_hot_highrc moved to -40 C, 4.773 and 4.629 MHz at tt at -40 and 85 C, and 3.614 MHz at
+ff_hot_highrc at 1.98 V. The wake there reads 0.64 to 1.16 us, the highest at ss_cold_lowrc moved
+to 85 C. The run took 4 minutes 22 seconds, with the seven crossings side by side.
 
 Node-2 cascodes at the hot crossing, after the later changes
 ------------------------------------------------------------
@@ -999,3 +1020,91 @@ stronger vbp branch and the longer tail feeder raised the tail current there (th
 -65.65 dBc and the gain -0.296 dB, so the row holds with room, but the 50 mV that we hold over the
 tone is missed after the three attempts recorded above. At the five locked corners every tail,
 load and cascode keeps at least 52.6 mV (the node-2 cmc loads at ss_cold).
+
+The phase rise of the opened CM loops, traced
+---------------------------------------------
+
+The cmfb_loop bench shows the phase of both opened CM loops rising above its DC value (phase_peak
+near 247 degrees at crossover), the sign of a right-half-plane pole in the loop with the other
+blocks as they are. The diagnostic deck benches/diag/cm_loop_trace.sp repeats the double injection
+with one net held to AC ground at a time by a 1 F capacitor, which leaves the operating point alone
+(``signoff sim benches/diag/diag.toml cm_loop_trace --corner tt,ss_cold,ff_hot,ss_cold_lowrc,ff_hot_highrc
+--schematic``). Rise is phase_peak less phase0, and margin is 180 plus the lag from phase0, as the
+row bench takes it:
+
+.. list-table:: Opened CM loops with one net held, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Node-1 loop: rise, margin
+     - vbp held
+     - vbn held
+     - Output loop: rise, margin
+     - vbp held
+   * - tt
+     - 247.4, 66.0
+     - 0.0, 70.7
+     - 247.5, 66.0
+     - 248.2, 67.2
+     - 0.0, 70.9
+   * - ss_cold
+     - 249.8, 66.0
+     - 0.0, 70.8
+     - 249.8, 66.1
+     - 0.0, 70.9
+     - 0.0, 75.4
+   * - ff_hot
+     - 245.4, 65.1
+     - 0.0, 69.3
+     - 245.4, 65.1
+     - 247.3, 64.4
+     - 0.0, 67.0
+   * - ss_cold_lowrc
+     - 246.8, 64.8
+     - 0.0, 69.3
+     - 246.8, 64.9
+     - 0.0, 68.1
+     - 0.0, 71.9
+   * - ff_hot_highrc
+     - 248.3, 67.1
+     - 0.0, 72.0
+     - 248.3, 67.2
+     - 248.8, 67.6
+     - 0.0, 71.4
+
+Holding vbp takes the rise out of both loops at every corner and adds 3 to 5 degrees; holding vbn
+changes nothing. In cmfb_amp the zero resistor RZ runs from MPY's gate gs to vbp, and CZ from gs to
+cmc, so each amplifier pushes s CZ times its output swing into vbp, whose impedance is the 1/gm of
+the vbp diode in cgm_bias. vbp feeds the tail feeders of all four gm_cells and MPX of both
+amplifiers, so that current reaches both integrators' common modes. In a trial netlist in which
+RZ ran to an ideal source at vbp's operating point (1.136 V at tt), the node-1 loop read 70.7 and the
+output loop 70.9 degrees with no rise, the same as the vbp hold.
+
+The same deck also opens the output loop (cmc2 held) while it measures the node-1 loop. The node-1
+loop's DC phase is then 179 degrees at every corner: without the output loop the first integrator's
+common mode feeds itself back positively, through the common-mode transconductance of the cells
+(node 1 up, gm_int's tails draw more, node 2 and the output go down, gm_fb's tails draw less, node
+1 goes further up). The node-1 loop is therefore stable only while the output loop has gain, which
+fits the slow state with the output CM at 0.59 V that a trial netlist of the supply-step work woke
+into.
+
+Two trials gave RZ a stiff node of its own in each cmfb_amp (trial netlists, a scratch copy of the
+configuration with a changed cmfb_amp netlist; not kept):
+
+- A local 7.5/3 PMOS diode, fed by a 1.5/1 NMOS from vbn at the vbp diode's current density, for RZ
+  alone, with MPX still on vbp. The rise left both loops (71.0 to 73.9 and 68.2 to 75.4 degrees),
+  but MPY no longer matched MPX: 6.73 against 7.10 uA at tt and 3.31 against 4.19 uA at ss_cold.
+  The output CM sat at 910 mV at tt and the filter lost its signal at ss_cold (gain -8.11 dB, hd3
+  bench).
+- The same diode for both MPX and MPY (at 5/2, then 7.5/3). MPX and MPY matched again, the rise
+  stayed out and the CM sat within 2.4 mV of 0.9 V at tt, ff_hot and ff_hot_highrc, but at ss_cold
+  and ss_cold_lowrc the woken filter ran a common-mode relaxation oscillation: the output CM jumped
+  between 0.59 and 1.24 V for the whole 60 us of the long wake run (benches/diag/wake_long.sp on
+  the trial netlist), while the committed netlist holds its output CM between 900.2 and 902.1 mV
+  from 5 to 60 us at the five corners (``signoff sim benches/diag/diag.toml wake_long --corner
+  ... --schematic``).
+
+So vbp, through the amplifiers' zero network, is what holds the cross-coupled common modes together
+at the ss corners in the committed design, and a fix must give the two integrators' common modes
+another path to each other first. We kept the committed amplifier. The rise and the positive
+node-1 loop with the output loop opened stay open in signoff/pending (cm_loop_rhp_pole).

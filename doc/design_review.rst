@@ -129,7 +129,7 @@ extracted core with margin.
        inside the window. cgm_bias got cascoded 40/4 mirrors, so its unit currents move 0.25 to
        0.43% over the supply range (cgm_bias_supply block bench).
      - cutoff row at the five corners with gm_cell and cmfb_amp extracted: 3.579 MHz (ff_hot_highrc, 2.2% inside) to 6.310 MHz (ss_cold_lowrc, 2.9% inside); the recorded
-       crossings in doc/crossings.txt (``make crossings``): FIG_CROSS; ff_hot_highrc at 1.98 V:
+       crossings in doc/crossings.txt (``make crossings``): 3.586 MHz (ss_cold at 85 C) to 6.398 MHz (ff_hot at -40 C, 1.6% inside, missed after three attempts, see the design notes); ff_hot_highrc at 1.98 V:
        3.579 to 3.614 MHz, 0.97%
    * - R11
      - The node-2 load cascodes left saturation over the tone (-5 mV at ss_cold_lowrc, -43 mV at

@@ -104,7 +104,10 @@ cascode over the tone is 52.6 mV at the five corners (the hd3_headroom diagnosti
 Both planted faults on the start-up injector are caught in the same run, and the planted layout
 fault (tests/faults/gm_cell_pair_crossed.patch, one half of each input device on the other input)
 fails the LVS of `signoff run signoff/gm_cell.toml`. Runs at the temperatures and supply that the
-locked corners leave out are recorded in doc/crossings.txt (`make crossings`).
+locked corners leave out are recorded in doc/crossings.txt (`make crossings`, 4 minutes 22
+seconds with the seven crossings side by side, gm_cell and cmfb_amp extracted). Every row bench
+holds there: HD3 at most -59.57 dBc (ff_hot_highrc at -40 C), the cutoff from 3.586 to 6.398 MHz,
+the wake at most 1.16 us, both CM loops at least 62.9 degrees and start-up at most 0.75 us.
 
 A few figures fall short of what we hold ourselves to, although every row is met. Each has its
 attempts in doc/design_notes.rst:
@@ -112,9 +115,12 @@ attempts in doc/design_notes.rst:
 - At ss_cold_lowrc moved to 85 C, the node-2 load cascodes keep only 3.9 mV over Vdsat over the
   tone, against the 50 mV we hold (hd3_headroom, schematic). HD3 there is -65.65 dBc.
 - ff_hot moved to -40 C puts the cutoff at 6.398 MHz, 1.6% under the top of the window, where we
-  hold 2%. The spread of corners and crossings is a little wider than 2% on both ends allows.
-- The opened node-1 CM loop still shows a right-half-plane pole, so its stability leans on the
-  amplifier's gain. Its path is not traced yet.
+  hold 2%, after three recorded attempts on the cutoff's supply step. The spread of corners and
+  crossings is a little wider than 2% on both ends allows.
+- Both opened CM loops show a right-half-plane pole. It comes through vbp, into which each
+  cmfb_amp's zero network pushes current, and with the output loop opened the node-1 loop is
+  positive at DC, so the first integrator's CM leans on the output loop's gain. Two trials of a
+  local node for the zero network failed; the trace and the trials are in the design notes.
 
 These three stand in signoff/pending as the project's own rows.
 
