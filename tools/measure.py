@@ -41,18 +41,24 @@ def read_wrdata(path, columns):
     return data
 
 
+def _record(time, signal, least):
+    """Both columns as float arrays, after checking that they pair up and that time increases."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < least or time.size != signal.size:
+        raise MeasureError("record too short or columns of unequal length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    return time, signal
+
+
 def harmonics(time, signal, frequency, periods, count=5):
     """Amplitudes of the first `count` harmonics over the last `periods` whole periods.
 
     The record is resampled onto exactly periodic points (2000 a period) so the DFT bins fall on the
     harmonics, which avoids window leakage. Returns an array, index k holding harmonic k (index 0 is DC).
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.size < 16 or time.size != signal.size:
-        raise MeasureError("record too short or columns of unequal length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, signal = _record(time, signal, 16)
 
     period = 1.0 / frequency
     span = periods * period
@@ -112,12 +118,7 @@ def window_mean_peak(time, signal, start, width):
     its charge. Used for the supply current of the bias on a wake, where the PD inverter's edge would
     otherwise read as the reference's overshoot.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.size < 2 or time.size != signal.size:
-        raise MeasureError("record too short or columns of unequal length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, signal = _record(time, signal, 2)
     if time[-1] - start < width:
         raise MeasureError(f"record ends before one window of {width:.3e} s after {start:.3e} s")
 
