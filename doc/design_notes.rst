@@ -637,7 +637,9 @@ stiffer vbp shrinks it. With the vbp branch tripled, the node-1 margin at ss_col
 netlists run through cmfb_loop, four units took the rise out of the output loop at all five corners
 but left it in the node-1 loop and added about one degree, and a vbn branch of three units (M5 and
 MC5 120 wide, M6 18/1) left the node-1 rise as it was at ss_cold and tt. So the node-1 loop has a
-second slow path that we did not trace, and we stayed at three units on vbp alone.
+second slow path that we did not trace then, and we stayed at three units on vbp alone. The later
+note "The phase rise of the opened CM loops, traced" finds that path: it is vbp itself, through
+each amplifier's RZ.
 
 Trials
 ~~~~~~
@@ -996,8 +998,8 @@ Attempt  Change                                                       Cutoff mov
 =======  ===========================================================  ==========================  ===================
 1        first cut: plain beta multiplier, L = 2 mirrors              2.1%                        6.374 MHz, centred
                                                                                                   2% low (schematic)
-2        cgm_bias mirrors cascoded, 40/4 with 40/2 cascodes           1.07 to 1.08%               6.41 MHz
-3        gm_cell tail feeder MPT 30/3, vbp diode M8 90/3              0.97%                       6.398 MHz
+2        cgm_bias mirrors cascoded, 40/4 with 40/2 cascodes           1.07 to 1.08%               6.41 MHz (extracted)
+3        gm_cell tail feeder MPT 30/3, vbp diode M8 90/3              0.97%                       6.398 MHz (extracted)
 =======  ===========================================================  ==========================  ===================
 
 The spread of corners and crossings went from 1.819 in the first cut (6.374 over 3.504 MHz) to
@@ -1104,7 +1106,7 @@ configuration with a changed cmfb_amp netlist; not kept):
   from 5 to 60 us at the five corners (``signoff sim benches/diag/diag.toml wake_long --corner
   ... --schematic``).
 
-So vbp, through the amplifiers' zero network, is what holds the cross-coupled common modes together
-at the ss corners in the committed design, and a fix must give the two integrators' common modes
-another path to each other first. We kept the committed amplifier. The rise and the positive
+Our reading, which no run here tests further, is that vbp, through the amplifiers' zero network,
+is what holds the cross-coupled common modes together at the ss corners in the committed design, so
+a fix must first give the two integrators' common modes another path to each other. We kept the committed amplifier. The rise and the positive
 node-1 loop with the output loop opened stay open in signoff/pending (cm_loop_rhp_pole).

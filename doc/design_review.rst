@@ -125,8 +125,8 @@ extracted core with margin.
      - The cutoff was centred about 2% low, with 0.3% left at ff_hot_highrc, and it moved 2.1%
        between 1.62 and 1.98 V there, 0.9% of it from the reference current's supply dependence.
      - serious
-     - C1 and C2 scaled together on the extracted netlist to put the extremes about equally far
-       inside the window. cgm_bias got cascoded 40/4 mirrors, so its unit currents move 0.25 to
+     - C1 and C2 scaled together on the schematics during the gm_cell work (4.82 MHz at tt there)
+       and kept on the extracted netlist, where the five corners stay over 2% inside. cgm_bias got cascoded 40/4 mirrors, so its unit currents move 0.25 to
        0.43% over the supply range (cgm_bias_supply block bench).
      - cutoff row at the five corners with gm_cell and cmfb_amp extracted: 3.579 MHz (ff_hot_highrc, 2.2% inside) to 6.310 MHz (ss_cold_lowrc, 2.9% inside); the recorded
        crossings in doc/crossings.txt (``make crossings``): 3.586 MHz (ss_cold at 85 C) to 6.398 MHz (ff_hot at -40 C, 1.6% inside, missed after three attempts, see the design notes); ff_hot_highrc at 1.98 V:
@@ -152,8 +152,10 @@ extracted core with margin.
        gain, so the output sat 17.8 mV under 0.9 V at ss_cold.
      - serious
      - Folded amplifier with a cascoded output branch and an RC zero on its fy source (RZ on vbp,
-       CZ to cmc), drawn and extracted. The vbp branch of cgm_bias is three units strong, so vbp
-       does not carry common-mode current back into the loops.
+       CZ to cmc), drawn and extracted. The vbp branch of cgm_bias is three units strong, which
+       restored the node-1 margin at ss_cold. vbp still carries each amplifier's CZ current back
+       into both loops (phase rise traced by the cm_loop_trace diagnostic deck, open in
+       signoff/pending as cm_loop_rhp_pole).
      - cmfb_loop at the five corners: node-1 loop 64.2 to 66.4 degrees, output loop 63.0 to 69.8 degrees; hd3 bench n1cm_mv and outcm_mv: 900.1 to 902.2 mV;
        ``signoff run signoff/cmfb_amp.toml`` (the output loop with the cell extracted)
    * - R14
@@ -174,7 +176,8 @@ extracted core with margin.
      - The start-up injector drove the reference to 7 to 9.5 times its live current on every wake.
      - minor
      - A weaker injector (0.42/6) on the cascode gate.
-     - startup bench print peak_over_live: 1.00 to 1.55 times live
+     - startup bench print peak_over_live: 1.00 to 1.55 times live at the five corners, at most
+       1.80 at the recorded crossings (ff_hot at -40 C, doc/crossings.txt)
    * - R17
      - Block figures in the docs came from decks that were not kept.
      - minor

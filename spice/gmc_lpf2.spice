@@ -24,7 +24,8 @@ xpre1p n1p pd vref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad='int((nf+1
 xpre1n n1n pd vref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
-* C1 per side, 4 x 1.10 pF MIM plus the node's parasitics: f3db 4.82 MHz at tt
+* C1 per side, 4 x 1.10 pF MIM plus the node's parasitics: f3db 4.734 MHz at tt with gm_cell and
+* cmfb_amp extracted (signoff run, ac bench); 4.82 MHz on the schematics
 xc1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1
 xc1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1
 xc1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 MF=1

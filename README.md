@@ -153,7 +153,9 @@ minutes) on an 8-core machine, in the run of commit 75137bf on a clean clone wit
 ## Status
 
 Open items stand in signoff/pending, a row each: the Verilog-A model with its bench and the alpha
-fits, the planted fault that moves a figure of the model, and the datasheet.
+fits, the planted fault that moves a figure of the model, and the datasheet, which the next piece of
+work builds; and the project's own three rows above (the cascode headroom and the cutoff at two
+crossings, and the CM loops' phase rise).
 
 ## Repository
 
