@@ -13,9 +13,9 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout pictures sim diag crossings test check clean
+.PHONY: all netlists layout model pictures sim diag crossings noise datasheet records test check clean
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# the Verilog-A model, compiled by OpenVAF; the .osdi is a build product
+model: build/model/gmc_lpf2.osdi
+
+build/model/gmc_lpf2.osdi: model/gmc_lpf2.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # each script draws its cell and writes CELL.gds into the folder it runs in
 layout: $(GDS)
@@ -68,6 +75,40 @@ crossings: netlists layout
 	@n=$$(grep -vc '^#' build/crossings.txt); want=$$(( $(words $(CROSSINGS)) * $(words $(CROSSING_BENCHES)) )); \
 	  test $$n -eq $$want || { echo "crossings: $$n result lines, $$want expected"; exit 1; }
 	cp build/crossings.txt doc/crossings.txt
+
+# Noise estimate, judged by no row. The block shares come from the runs with gm_cell and cmfb_amp
+# extracted, the device shares inside gm_cell from the runs on the schematic, which keep the device
+# names. The six runs go side by side, each on one core and in a run folder of its own.
+noise: NOISE_CORNERS := tt ss_cold ff_hot
+noise: netlists layout
+	@rm -rf build/noise; mkdir -p build/noise
+	@pids=""; for corner in $(NOISE_CORNERS); do \
+	  signoff sim benches/diag/noise.toml noise --corner $$corner -j 1 --out build/noise/$$corner \
+	    > build/noise/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	  signoff sim benches/diag/noise.toml noise --corner $$corner --schematic -j 1 --out build/noise/$$corner-schematic \
+	    > build/noise/$$corner-schematic.log 2>&1 & pids="$$pids $$!"; \
+	done; failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	cat build/noise/*.log; test $$failed -eq 0 || { echo "noise: a simulation failed"; exit 1; }
+	$(PYTHON) tools/noise_report.py build/noise doc/noise.txt $(NOISE_CORNERS)
+
+# Datasheet from the folders of the last whole signoff run. A run made before benches/ac.sp wrote its
+# magnitude record has no ac.txt, so those corners are simulated again into build/datasheet.
+datasheet:
+	@test -s build/signoff/gmc_lpf2/report.json || { echo "datasheet: no whole run in build/signoff/gmc_lpf2"; exit 1; }
+	@records=""; for corner in tt ss_cold ff_hot ss_cold_lowrc ff_hot_highrc; do \
+	  test -s build/signoff/gmc_lpf2/spec/ac/$$corner/ac.txt && continue; \
+	  signoff sim $(CONFIG) ac --corner $$corner -j 1 --out build/datasheet/ac_$$corner || exit 1; \
+	  records="$$records --ac $$corner=build/datasheet/ac_$$corner/spec/ac/$$corner/ac.txt"; \
+	done; \
+	$(PYTHON) doc/plots.py $$records && $(PYTHON) doc/datasheet.py $$records
+
+# Long records on the Verilog-A model. The model bench fits it at tt into build/records/fit unless FIT
+# names the model_params.txt of an earlier fit, and the transistor points run on that fit's own corner
+# header and netlists.
+records: netlists layout model
+	@if [ -z "$(FIT)" ]; then signoff sim $(CONFIG) model --corner tt -j 1 --out build/records/fit || exit 1; fi
+	$(PYTHON) tools/model_records.py $(or $(FIT),build/records/fit/spec/model/tt/model_params.txt) build/records/runs \
+	  doc/model_records.txt doc/model_hd3_level.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -38,5 +38,10 @@ if abs(h0_db) < 1
   let peaking_db = peak_db - h0_db
   print shape_half_db peaking_db
 end
+
+* magnitude record for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt hdb
 .endc
 .end

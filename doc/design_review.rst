@@ -67,8 +67,11 @@ sf_buffer on their schematics.
      - tests/test_floor.py runs the hd3 settings on a linear network (floor under -200 dBc) and
        tests/test_measure.py the spectrum measure on irregular steps; HD3 at tt reads -68.1 dBc at
        200 mVpp and -80.3 dBc at 100 mVpp, 12.2 dB apart (``signoff sim ... hd3 --corner tt --at
-       vamp=0.025``). The model, its buffer term and the alpha fits are not built yet and stand in
-       signoff/pending
+       vamp=0.025``). The model bench fits each transconductor and the buffer in place at reltol
+       1e-5 and 1e-6 and stops if any alpha1 or alpha3 differs by more than 2% (they differ by under
+       1e-7 at tt); the model carries the buffer's cubic term and reads HD3 within 0.29 dB of the
+       transistors at tt (model_hd3 row, model bench); tests/test_alpha_fit.py and
+       tests/test_model_bench.py
    * - R6
      - Floating integrating capacitors leave only parasitics in the common-mode path, so the CM
        crossover rises past the amplifier's own poles and the margin falls to about 23 degrees.

@@ -1,0 +1,31 @@
+* gmc_lpf2 long record, 1 MHz, 200 mVpp differential, for the output spectrum of the model
+* tools/model_records.py puts the model on the DUT line and adds the corner ahead of this deck.
+
+.param vcm=0.9 vamp=0.05
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vpd pd 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0)
+
+vsp sp 0 dc {vcm} sin({vcm} {vamp} 1meg 0 0 0)
+vsn sn 0 dc {vcm} sin({vcm} {-vamp} 1meg 0 0 0)
+rsp sp inp 500
+rsn sn inn 500
+DUT dut inp inn outp outn pd vdd vss
+clp outp 0 1p
+cln outn 0 1p
+
+* same tolerances as hd3.sp; the last 200 us are analysed, 10 us after PD falls
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
+
+.control
+save outp outn sp sn
+tran 0.5n 210.1u 0 0.5n
+linearize outp outn sp sn
+let vout = v(outp) - v(outn)
+let vsource = v(sp) - v(sn)
+set wr_singlescale
+set wr_vecnames
+wrdata long_record.txt vout vsource
+.endc
+.end

@@ -1,0 +1,44 @@
+* gmc_lpf2 wake-up from PD against a copy held awake, as the wake row bench
+* The model bench puts the transistors or the model on the DUT lines and adds the corner ahead of this deck.
+
+.param vcm=0.9 vamp=0.05 tfall=0.5u
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* PD falls at tfall with a 1 ns edge on the waking copy; the reference copy never sleeps
+vpd pd 0 pwl(0 {vdd} {tfall} {vdd} {tfall+1n} 0)
+vpdref pdref 0 0
+
+* same tone and phase into both copies, each through its own 1 kohm differential source
+vsp sp 0 dc {vcm} sin({vcm} {vamp} 1meg 0 0 0)
+vsn sn 0 dc {vcm} sin({vcm} {-vamp} 1meg 0 0 0)
+rsp sp inp 500
+rsn sn inn 500
+rrsp sp rinp 500
+rrsn sn rinn 500
+
+DUT wake inp inn outp outn pd vdd vss
+clp outp 0 1p
+cln outn 0 1p
+DUT ref rinp rinn routp routn pdref vdd vss
+crp routp 0 1p
+crn routn 0 1p
+
+.options reltol=1e-4
+
+.control
+save pd outp outn routp routn sp sn
+tran 1n 7u 0 2n
+linearize pd outp outn routp routn sp sn
+let vd_wake = v(outp) - v(outn)
+let vd_ref = v(routp) - v(routn)
+let cm_wake = (v(outp) + v(outn)) / 2
+let cm_ref = (v(routp) + v(routn)) / 2
+let vsource = v(sp) - v(sn)
+set wr_singlescale
+set wr_vecnames
+let pd = v(pd)
+wrdata wake.txt pd vd_wake vd_ref cm_wake cm_ref vsource
+.endc
+.end

@@ -1,0 +1,39 @@
+* gmc_lpf2 noise, output and input-referred, 10 kHz to 10 MHz
+.include spice/gmc_lpf2.spice
+
+.param vcm=0.9
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vpd pd 0 0
+
+* Ideal differential drive with no source resistance. vin carries the whole signal, so .noise refers
+* the filter's own noise to it, and the E sources add none.
+vcm cm 0 {vcm}
+vin vd 0 dc 0 ac 1
+ep inp cm vd 0 0.5
+en inn cm vd 0 -0.5
+xdut inp inn outp outn pd vdd vss gmc_lpf2
+clp outp 0 1p
+cln outn 0 1p
+
+.control
+op
+let idd_op_ua = -i(vdd) * 1e6
+print idd_op_ua
+
+noise v(outp,outn) vin dec 20 10k 10meg 1
+
+* densities in V/sqrt(Hz)
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
+
+* every noise source integrated over the band, V rms
+setplot noise2
+print all > noise_sources.txt
+let onoise_uv = onoise_total * 1e6
+print onoise_uv
+.endc
+.end

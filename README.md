@@ -11,7 +11,8 @@ cutoff follows 1/(RC) without a trim. One pin, PD, powers the macro down with no
 This is the second cut. The transconductor (gm_cell) and the common-mode feedback amplifier
 (cmfb_amp) are drawn in Magic, and every filter bench runs them from their extracted layouts. The
 bias (cgm_bias) and the output buffer (sf_buffer) are simulated from their schematics with estimated
-wire loads. The Verilog-A model is not written yet (see Status).
+wire loads. A Verilog-A model of the filter (model/gmc_lpf2.va) is fitted to the transistors by the
+model bench and drops in where the macro stands. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -93,8 +94,8 @@ offset samples among them, hold gm_cell and cmfb_amp as extracted.
 | Output CM loop phase margin | at least 55 deg | 63.0 deg | ff_hot | 63.0 to 69.8 | met |
 | Bias start-up after PD falls | at most 1 us | 0.676 us | ss_cold | 0.292 to 0.676 | met |
 | Bias after a 20 us supply ramp, over live | 0.95 to 1.05 | 1.005 | ss_cold_lowrc | 0.998 to 1.005 | met |
-| Model HD3 against transistors | at most 3 dB | | | | not built (pending) |
-| Two-tone IIP3 from the model (stretch) | printed | | | | not built (pending) |
+| Model HD3 against transistors, tt | at most 3 dB | 0.29 dB | tt | | met |
+| Two-tone IIP3 from the model, tt (stretch) | printed | 7.39 dBV | tt | | measured |
 | Output offset, 3 sigma of 30 samples at tt (stretch) | -15 to 15 mV | 11.6 mV | tt | | met |
 
 The same run prints what a designer needs beside each row. Node 1 and the output sit at 900.1 to
@@ -103,7 +104,11 @@ value on a wake (startup bench, peak_over_live), and the cutoff at ff_hot_highrc
 vdd 1.62 and 1.98 V (ac bench, `--at vdd=1.98`). The least margin over Vdsat of any tail, load or
 cascode over the tone is 52.6 mV at the five corners (the hd3_headroom diagnostic deck, schematic).
 
-Both planted faults on the start-up injector are caught in the same run, and the planted layout
+Both planted faults on the start-up injector are caught in the same run, and so is the planted
+fault in gm_cell's layout (tests/faults/gm_cell_degeneration_one_source.patch, a strap that shorts
+the two pair sources so the pair runs undegenerated), which puts the cutoff at 20.5 to 42.2 MHz over
+the five corners and fails the cutoff row (doc/notes/gm_cell_degeneration_one_source.rst). The
+planted layout
 fault (tests/faults/gm_cell_pair_crossed.patch, one half of each input device on the other input)
 fails the LVS of `signoff run signoff/gm_cell.toml`. Runs at the temperatures and supply that the
 locked corners leave out are recorded in doc/crossings.txt (`make crossings`, 4 minutes 22
@@ -124,16 +129,62 @@ attempts in doc/design_notes.rst:
   positive at DC, so the first integrator's CM leans on the output loop's gain. Two trials of a
   local node for the zero network failed; the trace and the trials are in the design notes.
 
-These three stand in signoff/pending as the project's own rows.
+- After PD falls, the output common mode rises to 1.59 V at tt and 1.94 V at ff_hot for about
+  0.3 us before the loops bring it to 0.9 V, because node 2 leaks up to near vdd in PD and the
+  followers switch on at once. Parking node 2 as node 1 is parked cut the peak at ff_hot to 1.21 V
+  but slowed the wake to 1.49 us at ff_hot_highrc, so it was not taken.
+
+These four stand in signoff/pending as the project's own rows.
+
+## Model
+
+model/gmc_lpf2.va is a continuous-time Verilog-A model with the macro's ports, compiled by OpenVAF
+(`make model` writes build/model/gmc_lpf2.osdi). It holds the two integrator states, the four
+transconductors as i = s (alpha1 v + alpha3 v^3), the buffer with its gain and cubic term, and a
+wake state s that follows PD through ds/dt = ((1 - p) - s)/tau, with p a smooth function of the PD
+voltage. In PD the outputs sit at vss, and awake their common mode is the input's.
+
+The model bench (`model` in signoff/gmc_lpf2.toml, tools/model_bench.py with the decks in
+benches/model/) fits it at the corner it runs. It sweeps each transconductor in place, with node 1
+and node 2 held at a differential voltage by a floating source while the CM loops keep their common
+modes, and fits alpha1 and alpha3 on the odd part of each transfer over the swing that the HD3 run
+puts on that cell (tools/alpha_fit.py). The buffer's gain and cubic term come from the same sweep of
+node 2. The AC run gives C1, C2 and node 1's loss, and the wake run gives tau. The sweeps run at
+reltol 1e-5 and 1e-6 and the bench stops if a fit moves by more than 2%. The figures below come from
+the model bench at tt in the run of `signoff run signoff/gmc_lpf2.toml` (transistors with gm_cell
+and cmfb_amp extracted):
+
+| Figure | Transistors | Model |
+|---|---|---|
+| HD3, 200 mVpp at 1 MHz | -68.95 dBc | -69.24 dBc (0.29 dB apart) |
+| Gain at 1 MHz | -0.301 dB | -0.286 dB |
+| Cutoff | 4.733 MHz | 4.725 MHz |
+| Wake-up | 0.774 us | 0.774 us (tau 172 ns) |
+
+The fitted alpha1 are 50.1 to 51.9 uS and alpha3 -6.68 to -6.75 uA/V^3, the buffer gain 0.842 with a
+cubic term of -0.0015 V^-2, and C1 and C2 4.67 and 2.21 pF per side. The two-tone IIP3 at 1.9 and
+2.1 MHz is 7.39 dBV (one tone's rms at the input), from 100 mVpp tones with IM3 at -72.9 dBc. The
+long records on the model are in doc/model_records.txt (`make records`). HD3 on the model reaches
+-40 dBc at 1035 mVpp, and the model stays within 0.8 dB of the transistors up to 400 mVpp and reads
+3.2 dB low at 800 mVpp, where the fifth-order term that it leaves out (about -9.7 uA/V^5 in each
+transconductor, printed by the bench) counts. The IIP3 holds at 7.24 to 7.39 dBV from 50 to 400
+mVpp tones, and a 200 us record shows HD3 as the largest spur (SFDR 69.2 dB).
+
+## Noise
+
+A .noise estimate at tt, ss_cold and ff_hot is in doc/noise.txt (`make noise`, gm_cell and cmfb_amp
+extracted, from an ideal source). At tt the input-referred density is 131 nV/sqrt(Hz) at 100 kHz
+and 92 nV/sqrt(Hz) at 1 MHz, the output noise from 10 kHz to 10 MHz is 276 uV rms, and the dynamic
+range for 200 mVpp is 47.9 dB. The four gm_cells make 99% of it, most of it from their tail current
+sources. No row of the specification limits noise.
 
 ## Set-up
 
 The project needs `signoff`, the project's sign-off command, installed on this machine with its own
-manual (`signoff help`). It also needs xschem, ngspice, Magic, Netgen, KLayout, the sky130A PDK
-under `$PDK_ROOT`, and Python 3 with NumPy and pytest. The last line of `signoff run` is the
-verdict, and only SIGNOFF PASS is signed off. Today the filter's run ends in SIGNOFF OPEN, because
-the rows and parts in signoff/pending are open, and the runs of the two drawn cells end in SIGNOFF
-PASS.
+manual (`signoff help`). It also needs xschem, ngspice, OpenVAF, Magic, Netgen, KLayout, the sky130A
+PDK under `$PDK_ROOT`, and Python 3 with NumPy, Matplotlib and pytest. The last line of `signoff run`
+is the verdict, and only SIGNOFF PASS is signed off. The filter's run and the runs of the two drawn
+cells end in SIGNOFF PASS.
 
 Build the netlists and layouts and run the sign-off:
 
@@ -146,16 +197,17 @@ Run the tests:
 `make sim BENCH=hd3 CORNER=tt` runs one bench at one corner (a row bench from the configuration, a
 block bench from benches/diag/diag.toml), and `make diag BENCH=hd3_headroom CORNER=tt` runs a
 diagnostic deck that prints device parameters on the schematic. `make check` runs the tests and the
-sign-off. CI runs .ci/run, which checks the tools, builds from source, runs `make test` and then
+sign-off. `make noise`, `make records` and `make datasheet` write doc/noise.txt, doc/model_records.txt
+and the datasheet with its plots. CI runs .ci/run, which checks the tools, builds from source, runs `make test` and then
 `signoff run` on each configuration in signoff/, and prints the pending list. It took 293 s (about 5
 minutes) on an 8-core machine, in the run of commit 75137bf on a clean clone with an empty HOME.
 
 ## Status
 
-Open items stand in signoff/pending, a row each: the Verilog-A model with its bench and the alpha
-fits, the planted fault that moves a figure of the model, and the datasheet, which the next piece of
-work builds; and the project's own three rows above (the cascode headroom and the cutoff at two
-crossings, and the CM loops' phase rise).
+Every row of the specification is built and met at the five corners, with gm_cell and cmfb_amp
+drawn and extracted, and the model within 0.3 dB of the transistors. cgm_bias and sf_buffer are not
+drawn. signoff/pending holds only the project's own four rows above: the node-2 cascode headroom
+and the cutoff at two crossings, the CM loops' phase rise, and the output CM excursion on a wake.
 
 ## Repository
 
@@ -164,8 +216,9 @@ crossings, and the CM loops' phase rise).
 | xschem/ | leaf schematics and symbols, xschemrc |
 | spice/ | gmc_lpf2.spice, hand-written |
 | layout/ | Magic scripts of the drawn cells |
-| benches/ | ngspice decks: row benches, block benches, and diagnostic decks under diag/ |
-| tools/ | waveform measures (spectrum, settling), the post scripts of the benches, the layout pictures |
+| benches/ | ngspice decks: row benches, block benches, the model bench's decks under model/, diagnostic decks under diag/ |
+| model/ | the Verilog-A model |
+| tools/ | waveform measures, the alpha fit, the model bench and its records, the noise report, the layout pictures |
 | signoff/ | the configurations, the copied locked limits and the pending list |
 | tests/ | pytest; tests/cases for own inputs, tests/faults for planted-fault patches |
-| doc/ | design review table, design notes, recorded crossings, layout pictures |
+| doc/ | datasheet and its generator and plots, design review table, design notes, noise and model records, recorded crossings |
