@@ -197,10 +197,13 @@ Run the tests:
 `make sim BENCH=hd3 CORNER=tt` runs one bench at one corner (a row bench from the configuration, a
 block bench from benches/diag/diag.toml), and `make diag BENCH=hd3_headroom CORNER=tt` runs a
 diagnostic deck that prints device parameters on the schematic. `make check` runs the tests and the
-sign-off. `make noise`, `make records` and `make datasheet` write doc/noise.txt, doc/model_records.txt
-and the datasheet with its plots. CI runs .ci/run, which checks the tools, builds from source, runs `make test` and then
-`signoff run` on each configuration in signoff/, and prints the pending list. It took 293 s (about 5
-minutes) on an 8-core machine, in the run of commit 75137bf on a clean clone with an empty HOME.
+sign-off. `make noise`, `make records` and `make datasheet` write doc/noise.txt,
+doc/model_records.txt and the datasheet with its plots.
+
+CI runs .ci/run, which checks the tools, builds from source, runs `make test` and then `signoff run`
+on each configuration in signoff/, and prints the pending list. It took 608 s (about 10 minutes) on
+an 8-core machine, in the run of commit 64a79aa on a clean clone with an empty HOME. The model
+bench takes about 4 minutes of it.
 
 ## Status
 
