@@ -1114,18 +1114,19 @@ node-1 loop with the output loop opened stay open in signoff/pending (cm_loop_rh
 The model bench's DC sweeps
 ---------------------------
 
-The first runs of the model bench took 17 minutes at tt, almost all of it in the in-place DC
-sweeps (241, 241 and 289 points). Under the sign-off's ngspice settings (HSPICE compatibility,
-ngbehavior=hsa) Newton fails at every sweep point from the previous point's solution, at reltol 1e-4
-as at 1e-6 and with or without the holding sources, and gmin stepping then finds the point, about a
-second each. Raising itl2 to 500 only made each failure longer. Outside that mode the same deck
-sweeps in 19 s. The sweeps now span 0.12 V (0.14 V for node 2) in 4 mV steps, a little more than the
-largest swing of the HD3 run (115 mV at node 2), so the fits keep at least 24 points a side.
+The first runs of the model bench (``signoff sim signoff/gmc_lpf2.toml model --corner tt``) took 17
+minutes, almost all of it in the in-place DC sweeps (241, 241 and 289 points). Under the sign-off's
+ngspice settings (HSPICE compatibility, ngbehavior=hsa) Newton fails at every sweep point from the
+previous point's solution, at reltol 1e-4 as at 1e-6 and with or without the holding sources, and
+gmin stepping then finds the point, about a second each. Raising itl2 to 500 only made each failure
+longer. Outside that mode the same deck sweeps in 19 s. The sweeps now span 0.12 V (0.14 V for node
+2) in 4 mV steps, a little more than the largest swing of the HD3 run (115 mV at node 2), so the
+fits keep at least 24 points a side.
 
 Output common mode during wake-up
 ---------------------------------
 
-The wake records of the sign-off run show the waking copy's output common mode rising well above
+The wake records of ``signoff run signoff/gmc_lpf2.toml`` (gm_cell and cmfb_amp extracted) show the waking copy's output common mode rising well above
 0.9 V before it settles: to 1.59 V at tt 0.16 us after PD falls, 1.94 V at ff_hot (vdd 1.98 V) and
 1.60 V at ff_hot_highrc, above 1.0 V for 0.31 to 0.42 us (wake bench, wake.txt). At ss_cold and
 ss_cold_lowrc it never passes 0.9 V. The differential output stays within its 0.1 V amplitude.
@@ -1137,10 +1138,10 @@ outputs follow node 2 up at once (1.88 V 20 ns after the edge), and they stay th
 comes up (vbn reaches 0.63 V 0.15 us after the edge) and the tails pull node 2 down.
 
 One trial parked node 2 at vref in PD with two 1/0.15 lvt switches, as node 1 is parked (a trial
-netlist, not kept). The output CM then peaked at 1.21 V at ff_hot, but the wake row read 0.64 to
-1.49 us over the five corners instead of 0.59 to 1.06 us (wake bench, gm_cell and cmfb_amp
-extracted), because node 2 must then climb from 0.9 V to its operating level of 1.04 to 1.16 V
+netlist, not kept). The output CM then peaked at 1.21 V at ff_hot (wake_trace, schematic), but the
+wake row read 0.64 to 1.49 us over the five corners instead of 0.59 to 1.06 us (``signoff sim
+signoff/gmc_lpf2.toml wake`` at the five corners, gm_cell and cmfb_amp extracted), because node 2 must then climb from 0.9 V to its operating level of 1.04 to 1.16 V
 while the CM loops settle. The other rows held (cutoff 3.579 to 6.310 MHz, HD3 -59.34 dBc at ss_cold,
-PD current 0.63 uA at ff_hot). Wake-up time is the macro's main figure, and the excursion stays
+PD current 0.63 uA at ff_hot, from the ac, hd3 and pd benches run the same way). Wake-up time is the macro's main figure, and the excursion stays
 within the supply, so the committed netlist leaves node 2 unparked. The excursion is stated in the
 datasheet and stands in signoff/pending as an open finding.

@@ -130,7 +130,7 @@ attempts in doc/design_notes.rst:
   local node for the zero network failed; the trace and the trials are in the design notes.
 
 - After PD falls, the output common mode rises to 1.59 V at tt and 1.94 V at ff_hot for about
-  0.3 us before the loops bring it to 0.9 V, because node 2 leaks up to near vdd in PD and the
+  0.3 us before the loops bring it to 0.9 V (wake bench records of the same run), because node 2 leaks up to near vdd in PD and the
   followers switch on at once. Parking node 2 as node 1 is parked cut the peak at ff_hot to 1.21 V
   but slowed the wake to 1.49 us at ff_hot_highrc, so it was not taken.
 
