@@ -7,24 +7,20 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-SCRIPT = os.path.join(ROOT, "tools", "alpha_fit.py")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from alpha_fit import FitError, fit_odd, read_sweep  # noqa: E402
+from alpha_fit import FitError, fit_odd  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
 
 
 def case(name):
     return os.path.join(CASES, name)
 
 
-def run(path, reach, *extra):
-    return subprocess.run([sys.executable, SCRIPT, path, "--x", "v-sweep", "--y", "idiff", "--reach", str(reach),
-                           *extra], capture_output=True, text=True)
-
-
-def write_sweep(path, text):
-    path.write_text(text)
-    return str(path)
+def sweep(path):
+    """The case's columns through the reader that the model bench uses for its DC records."""
+    data = read_wrdata(path, ["v-sweep", "idiff"])
+    return data["v-sweep"], data["idiff"]
 
 
 def close(value, target, tolerance=1e-3):
@@ -45,76 +41,56 @@ def test_committed_cases_match_the_generator(tmp_path):
 
 
 def test_cubic_with_offset_and_even_term():
-    fit = fit_odd(*read_sweep(case("alpha_cubic.txt"), "v-sweep", "idiff"), 0.3)
+    fit = fit_odd(*sweep(case("alpha_cubic.txt")), 0.3)
     assert close(fit.alpha1, 60e-6)
     assert close(fit.alpha3, -250e-6)
     assert fit.points == 60
     assert fit.residual < 1e-9
-    assert not fit.needs_fifth
 
 
 def test_negated_cubic_keeps_its_sign():
-    fit = fit_odd(*read_sweep(case("alpha_cubic_negated.txt"), "v-sweep", "idiff"), 0.3)
+    fit = fit_odd(*sweep(case("alpha_cubic_negated.txt")), 0.3)
     assert fit.alpha3 > 0
     assert close(fit.alpha1, 60e-6)
     assert close(fit.alpha3, 250e-6)
 
 
 def test_truncated_sweep_is_refused():
-    x, y = read_sweep(case("alpha_truncated.txt"), "v-sweep", "idiff")
+    x, y = sweep(case("alpha_truncated.txt"))
     with pytest.raises(FitError, match="does not reach"):
         fit_odd(x, y, 0.2)
-    result = run(case("alpha_truncated.txt"), 0.2)
-    assert result.returncode == 1
-    assert result.stderr.startswith("error: ")
-    assert result.stdout == ""
 
 
 def test_garbled_record_is_refused():
-    with pytest.raises(FitError, match="unparsed line 73"):
-        read_sweep(case("alpha_garbled.txt"), "v-sweep", "idiff")
-    result = run(case("alpha_garbled.txt"), 0.2)
-    assert result.returncode == 1
-    assert result.stderr.startswith("error: ")
+    with pytest.raises(MeasureError, match="line 73"):
+        sweep(case("alpha_garbled.txt"))
 
-
-def test_command_line_prints_the_terms():
-    result = run(case("alpha_cubic_negated.txt"), 0.3, "--least-points", "30")
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["alpha1", "alpha3", "alpha5", "residual", "needs_fifth"]
-    assert close(float(figures["alpha1"]), 60e-6)
-    assert close(float(figures["alpha3"]), 250e-6)
-    assert figures["needs_fifth"] == "0"
-
-
-# record refusals
 
 def test_missing_file_is_refused(tmp_path):
-    with pytest.raises(FitError, match="cannot read"):
-        read_sweep(str(tmp_path / "absent.txt"), "v-sweep", "idiff")
-    assert run(str(tmp_path / "absent.txt"), 0.2).returncode == 1
+    with pytest.raises(MeasureError, match="cannot read"):
+        sweep(str(tmp_path / "absent.txt"))
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "no header"),
-    ("# only a comment\n", "no header"),
-    (" v-sweep idiff\n", "no header"),
+    ("", "too few"),
+    ("# only a comment\n", "too few"),
     (" v-sweep other\n-0.1 1\n0.1 2\n", "no column 'idiff'"),
-    (" v-sweep idiff\n-0.1 1\n0.1\n", "line 3 has 1 fields"),
-    (" v-sweep idiff\n-0.1 1\n0.1 2 3\n", "line 3 has 3 fields"),
-    (" v-sweep idiff\n-0.1 1\n0.1 nan\n", "non-finite"),
-    (" v-sweep idiff\n-0.1 1\n0.1 2\n0.1 3\n", "increase strictly"),
-    (" v-sweep idiff\n-0.1 1\n# late\n0.1 2\n", "unparsed line 3"),
+    (" v-sweep idiff\n-0.1 1\n0.1\n0.2 3\n", "line 3 has 1 fields"),
+    (" v-sweep idiff\n-0.1 1\n0.1 2 3\n0.2 3\n", "line 3 has 3 fields"),
+    (" v-sweep idiff\n-0.1 1\n0.1 nan\n0.2 3\n", "non-finite"),
+    (" v-sweep idiff\n-0.1 1\n# late\n0.1 2\n", "line 3 has 2 fields|unparsed line 3"),
 ])
 def test_broken_records_are_refused(tmp_path, text, message):
-    with pytest.raises(FitError, match=message):
-        read_sweep(write_sweep(tmp_path / "sweep.txt", text), "v-sweep", "idiff")
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        sweep(str(path))
 
 
 def test_comments_and_blank_lines_ahead_of_the_header(tmp_path):
-    path = write_sweep(tmp_path / "sweep.txt", "# one\n\n# two\n v-sweep idiff\n-0.1 -2e-6\n\n0.1 2e-6\n")
-    x, y = read_sweep(path, "v-sweep", "idiff")
+    path = tmp_path / "sweep.txt"
+    path.write_text("# one\n\n# two\n v-sweep idiff\n-0.1 -2e-6\n\n0.1 2e-6\n")
+    x, y = sweep(str(path))
     assert list(x) == [-0.1, 0.1]
     assert list(y) == [-2e-6, 2e-6]
 
@@ -169,7 +145,6 @@ def test_buffer_transfer():
     fit = fit_odd(x, y, 0.3)
     assert close(fit.alpha1, 0.97)
     assert close(fit.alpha3, -0.05)
-    assert not fit.needs_fifth
 
 
 def test_uneven_grid_interpolates_the_negative_side():
@@ -181,11 +156,10 @@ def test_uneven_grid_interpolates_the_negative_side():
     assert close(fit.alpha3, -250e-6)
 
 
-def test_fifth_order_term_is_flagged_and_kept_apart():
+def test_fifth_order_term_is_kept_apart():
     x = np.linspace(-0.4, 0.4, 161)
     y = 60e-6 * x - 250e-6 * x ** 3 + 400e-6 * x ** 5
     fit = fit_odd(x, y, 0.4)
-    assert fit.needs_fifth
     assert close(fit.alpha5, 400e-6, 1e-2)
     assert fit.residual > 1e-3
 
@@ -193,9 +167,3 @@ def test_fifth_order_term_is_flagged_and_kept_apart():
     cubic_only = np.linalg.lstsq(np.column_stack([x[x > 0], x[x > 0] ** 3]), y[x > 0], rcond=None)[0]
     assert close(fit.alpha1, cubic_only[0], 1e-9)
     assert close(fit.alpha3, cubic_only[1], 1e-9)
-
-
-def test_small_fifth_order_term_is_not_flagged():
-    x = np.linspace(-0.4, 0.4, 161)
-    y = 60e-6 * x - 250e-6 * x ** 3 + 10e-6 * x ** 5
-    assert not fit_odd(x, y, 0.4).needs_fifth

@@ -51,6 +51,20 @@ def test_dead_filter_gives_no_cutoff():
         model_bench.cutoff_hz(frequency, np.full(frequency.size, 0.01 + 0j))
 
 
+def test_model_cutoff_within_two_percent_passes():
+    assert model_bench.check_cutoff(4.80e6, 4.733e6) == 4.80e6
+    assert model_bench.check_cutoff(4.733e6, 4.80e6) == 4.733e6
+
+
+def test_model_cutoff_off_by_more_than_two_percent_fails_in_either_direction():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_cutoff(4.86e6, 4.733e6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_cutoff(4.733e6, 4.86e6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_cutoff(2 * 4.733e6, 4.733e6)
+
+
 def write_two_tone(path, alpha1, alpha3, amplitude):
     time = np.arange(0, 25e-6, 0.5e-9)
     vin = amplitude * (np.sin(2 * np.pi * 1.9e6 * time) + np.sin(2 * np.pi * 2.1e6 * time))
@@ -107,3 +121,45 @@ def test_tolerance_spread_of_a_cubic_term_at_rounding_size():
     tight = SimpleNamespace(alpha1=0.84, alpha3=1e-6)
     loose = SimpleNamespace(alpha1=0.84, alpha3=-1e-6)
     assert model_bench.tolerance_spread(tight, loose, 0.1) < 0.02
+
+
+def write_dc_records(folder, points=121, span=0.3, garble=False):
+    """The three DC records of the model bench, from known cubics, in ngspice's wrdata layout."""
+    v = np.linspace(-span, span, points)
+    cell = 2e-7 + 50e-6 * v - 6.7e-6 * v ** 3
+    records = {
+        "dc_in.txt": {"vin": v, "i1": cell},
+        "dc_int.txt": {"v1": v, "i2": cell},
+        "dc_out.txt": {"v2": v, "vout": 0.84 * v - 0.0015 * v ** 3, "vfb": v, "i1": cell, "i2": cell},
+    }
+    for name, columns in records.items():
+        lines = [" ".join(["v-sweep", *columns])]
+        lines += [" ".join(f"{value:.12e}" for value in [v[k], *(c[k] for c in columns.values())])
+                  for k in range(points)]
+        if garble:
+            lines[40] = lines[40].replace("e", "x", 1)
+        (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def reach(value):
+    return {name: value for name in ("in", "int", "buf", "fb", "q")}
+
+
+def test_transfers_read_the_dc_records_the_bench_writes(tmp_path):
+    write_dc_records(tmp_path)
+    fits = model_bench.transfers(tmp_path, reach(0.12))
+    assert fits["in"].alpha1 == pytest.approx(50e-6, rel=1e-6)
+    assert fits["q"].alpha3 == pytest.approx(-6.7e-6, rel=1e-4)
+    assert fits["buf"].alpha1 == pytest.approx(0.84, rel=1e-6)
+
+
+def test_transfers_refuse_a_garbled_record(tmp_path):
+    write_dc_records(tmp_path, garble=True)
+    with pytest.raises(model_bench.MeasureError, match="unparsed line"):
+        model_bench.transfers(tmp_path, reach(0.12))
+
+
+def test_transfers_refuse_a_sweep_short_of_the_reach(tmp_path):
+    write_dc_records(tmp_path, span=0.1)
+    with pytest.raises(model_bench.BenchError, match="does not reach"):
+        model_bench.transfers(tmp_path, reach(0.12))

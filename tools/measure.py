@@ -12,24 +12,29 @@ class MeasureError(Exception):
 def read_wrdata(path, columns):
     """Read a file written by ngspice `wrdata` with wr_singlescale and wr_vecnames set.
 
-    Returns a dict from each requested column name to a float array. The first column is the scale
-    (time or frequency) and is returned under the name it has in the header.
+    Comment lines (#) may stand ahead of the header. Returns a dict from each requested column name to a
+    float array; the first column is the scale (time, frequency or the swept source).
     """
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
+    while lines and lines[0][1][0].startswith("#"):
+        lines.pop(0)
     if len(lines) < 3:
         raise MeasureError(f"{path} holds {len(lines)} lines, too few for a record")
 
-    header = lines[0]
-    try:
-        rows = np.array([[float(x) for x in row] for row in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed line ({error})") from error
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows do not match the header {header}")
+    header = lines[0][1]
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, the header {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}: unparsed line {number} ({error})") from error
+    rows = np.array(rows)
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: non-finite values")
 

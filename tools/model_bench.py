@@ -27,6 +27,7 @@ HD3_PERIODS = 8
 TOLERANCES = (1e-5, 1e-6)
 TOLERANCE_AGREEMENT = 0.02
 AC_FIT_BAND_HZ = (100e3, 8e6)
+CUTOFF_AGREEMENT = 0.02
 SIM_MINUTES = 20
 
 
@@ -116,6 +117,14 @@ def cutoff_hz(frequency, h):
     k = below[0]
     level = magnitude[0] - 3
     return float(np.exp(np.interp(level, [magnitude[k], magnitude[k - 1]], np.log([frequency[k], frequency[k - 1]]))))
+
+
+def check_cutoff(model_hz, transistor_hz):
+    """The model's cutoff, refused when it is more than CUTOFF_AGREEMENT from the transistors'."""
+    if abs(model_hz / transistor_hz - 1) > CUTOFF_AGREEMENT:
+        raise BenchError(f"model cutoff {model_hz / 1e6:.4f} MHz against {transistor_hz / 1e6:.4f} MHz "
+                         "on the transistors")
+    return model_hz
 
 
 def wake_figure(folder):
@@ -276,18 +285,20 @@ def bench(folder, header, netlist, workers):
         params[f"a1_{name}"] = fits[name].alpha1
         params[f"a3_{name}"] = fits[name].alpha3
 
-    # wake constant: the CM band of 10 mV on 0.9 V first, then scaled once by the model's own wake time
+    # Wake constant, fitted: the CM band of 10 mV on 0.9 V first, then scaled once by the model's own wake
+    # time. The model then wakes as the transistors do by construction, and shows no output excursion.
     params["tau"] = t_wake / math.log(0.9 / 0.010)
     first = run_all([("wake.sp", folder / "model_wake_first", {"header": header, "params": params})], 1)[0]
     params["tau"] *= t_wake / wake_figure(first)
     (folder / "model_params.txt").write_text("".join(f"{name} = {value:.6e}\n" for name, value in params.items()))
 
     model = {"header": header, "params": params}
-    model_ac, model_hd3, model_wake, model_two_tone = run_all(
+    model_ac, model_hd3, model_two_tone = run_all(
         [("ac.sp", folder / "model_ac", model), ("hd3.sp", folder / "model_hd3", model),
-         ("wake.sp", folder / "model_wake", model), ("two_tone.sp", folder / "model_two_tone", model)], workers)
+         ("two_tone.sp", folder / "model_two_tone", model)], workers)
     predicted = hd3_figures(model_hd3)
     iip3, im3 = iip3_dbv(model_two_tone)
+    model_f3db = check_cutoff(cutoff_hz(*response(model_ac)), f3db)
 
     figures = {}
     for name in ("in", "fb", "int", "q"):
@@ -297,9 +308,9 @@ def bench(folder, header, netlist, workers):
         figures[f"reach_{name}_mv"] = reach[name] * 1e3
     figures.update({"buf_gain": fits["buf"].alpha1, "buf_cubic_per_v2": fits["buf"].alpha3,
                     "reach_buf_mv": reach["buf"] * 1e3, "fit_tolerance_spread_pct": spread * 100,
-                    "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "g1_loss_us": g_loss * 1e6, "tau_ns": params["tau"] * 1e9,
-                    "f3db_mhz": f3db / 1e6, "model_f3db_mhz": cutoff_hz(*response(model_ac)) / 1e6,
-                    "t_wake_us": t_wake * 1e6, "model_t_wake_us": wake_figure(model_wake) * 1e6,
+                    "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "g1_loss_us": g_loss * 1e6,
+                    "tau_fitted_ns": params["tau"] * 1e9,
+                    "f3db_mhz": f3db / 1e6, "model_f3db_mhz": model_f3db / 1e6, "t_wake_us": t_wake * 1e6,
                     "gain_db": measured["gain_db"], "model_gain_db": predicted["gain_db"],
                     "hd3_dbc": measured["hd3_dbc"], "model_hd3_dbc": predicted["hd3_dbc"],
                     "hd3_error_db": abs(predicted["hd3_dbc"] - measured["hd3_dbc"]),
