@@ -76,31 +76,30 @@ crossings: netlists layout
 	  test $$n -eq $$want || { echo "crossings: $$n result lines, $$want expected"; exit 1; }
 	cp build/crossings.txt doc/crossings.txt
 
-# Noise estimate, judged by no row. The block shares come from the runs with gm_cell and cmfb_amp
-# extracted, the device shares inside gm_cell from the runs on the schematic, which keep the device
-# names. The six runs go side by side, each on one core and in a run folder of its own.
+# Noise estimate, judged by no row, and the transistors' HD3 at a few levels for the dynamic range. The
+# noise runs at three corners, the run on the schematic keeps the device names, and all go side by side.
 noise: NOISE_CORNERS := tt ss_cold ff_hot
 noise: netlists layout
 	@rm -rf build/noise; mkdir -p build/noise
 	@pids=""; for corner in $(NOISE_CORNERS); do \
-	  signoff sim benches/diag/noise.toml noise --corner $$corner -j 1 --out build/noise/$$corner \
-	    > build/noise/$$corner.log 2>&1 & pids="$$pids $$!"; \
-	  signoff sim benches/diag/noise.toml noise --corner $$corner --schematic -j 1 --out build/noise/$$corner-schematic \
-	    > build/noise/$$corner-schematic.log 2>&1 & pids="$$pids $$!"; \
-	done; failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
-	cat build/noise/*.log; test $$failed -eq 0 || { echo "noise: a simulation failed"; exit 1; }
-	$(PYTHON) tools/noise_report.py build/noise doc/noise.txt $(NOISE_CORNERS)
-
-# Datasheet from the folders of the last whole signoff run. A run made before benches/ac.sp wrote its
-# magnitude record has no ac.txt, so those corners are simulated again into build/datasheet.
-datasheet:
-	@test -s build/signoff/gmc_lpf2/report.json || { echo "datasheet: no whole run in build/signoff/gmc_lpf2"; exit 1; }
-	@records=""; for corner in tt ss_cold ff_hot ss_cold_lowrc ff_hot_highrc; do \
-	  test -s build/signoff/gmc_lpf2/spec/ac/$$corner/ac.txt && continue; \
-	  signoff sim $(CONFIG) ac --corner $$corner -j 1 --out build/datasheet/ac_$$corner || exit 1; \
-	  records="$$records --ac $$corner=build/datasheet/ac_$$corner/spec/ac/$$corner/ac.txt"; \
+	  signoff sim $(CONFIG) noise --corner $$corner -j 1 --out build/noise/$$corner > build/noise/$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
-	$(PYTHON) doc/plots.py $$records && $(PYTHON) doc/datasheet.py $$records
+	signoff sim $(CONFIG) noise --corner tt --schematic -j 1 --out build/noise/tt-schematic \
+	  > build/noise/tt-schematic.log 2>&1 & pids="$$pids $$!"; \
+	signoff sim $(CONFIG) hd3 --corner tt --at vamp=0.05,0.1,0.15,0.2,0.25 -j 4 --out build/noise/levels \
+	  > build/noise/levels.log 2>&1 & pids="$$pids $$!"; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	cat build/noise/*.log; test $$failed -eq 0 || { echo "noise: a simulation failed"; exit 1; }
+	$(PYTHON) tools/noise_report.py build/noise doc/noise.txt $(NOISE_CORNERS) --commit "commit $$(git rev-parse --short HEAD)"
+
+# Datasheet around the table of the last whole signoff run, with its plots. Name the run's commit and log.
+COMMIT ?= $(shell git rev-parse --short HEAD)
+LOG ?= the log of .ci/run on a clean clone of that commit
+datasheet:
+	@test -s build/signoff/gmc_lpf2/spec/table.md || { echo "datasheet: no whole run in build/signoff/gmc_lpf2"; exit 1; }
+	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/datasheet.py --commit $(COMMIT) --log "$(LOG)"
 
 # Long records on the Verilog-A model. The model bench fits it at tt into build/records/fit unless FIT
 # names the model_params.txt of an earlier fit, and the transistor points run on that fit's own corner

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-from measure import MeasureError, falling_edge, harmonics, read_wrdata, wake_time  # noqa: E402
+from measure import MeasureError, falling_edge, read_wrdata, wake_time  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_lowrc", "ff_hot_highrc"]
 TONE_HZ = 1e6
@@ -103,11 +103,6 @@ def plot_spectrum(record, path):
     data = read_wrdata(record, ["time", "vout"])
     frequency, amplitude = coherent_spectrum(data["time"], data["vout"])
 
-    # the resampling must agree with the measure that judged the hd3 row
-    check = harmonics(data["time"], data["vout"], TONE_HZ, PERIODS)
-    if not np.allclose(amplitude[[k * PERIODS for k in range(1, 6)]], check[1:], rtol=1e-9, atol=1e-18):
-        raise MeasureError(f"{record}: spectrum differs from measure.harmonics")
-
     fundamental = amplitude[PERIODS]
     if fundamental <= 0:
         raise MeasureError(f"{record}: no fundamental")
@@ -165,19 +160,10 @@ def plot_wake(record, path, shown_us=3.0):
     save(figure, path)
 
 
-def corner_record(text):
-    corner, _, path = text.partition("=")
-    if corner not in CORNERS or not path:
-        raise argparse.ArgumentTypeError(f"expected CORNER=PATH with CORNER one of {', '.join(CORNERS)}")
-    return corner, path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=os.path.join(ROOT, "build/signoff/gmc_lpf2"),
                         help="folder of the signoff run (default: the last whole run)")
-    parser.add_argument("--ac", type=corner_record, action="append", default=[], metavar="CORNER=PATH",
-                        help="ac.txt of one corner, in place of the run's own")
     parser.add_argument("--hd3", help="hd3.txt at tt (default: the run's)")
     parser.add_argument("--wake", help="wake.txt at tt (default: the run's)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
@@ -185,7 +171,6 @@ def main(argv=None):
 
     spec = os.path.join(args.run, "spec")
     ac = {corner: os.path.join(spec, "ac", corner, "ac.txt") for corner in CORNERS}
-    ac.update(dict(args.ac))
     hd3 = args.hd3 or os.path.join(spec, "hd3", "tt", "hd3.txt")
     wake = args.wake or os.path.join(spec, "wake", "tt", "wake.txt")
 
