@@ -26,8 +26,8 @@ op
 let idd_op_ua = -i(vdd) * 1e6
 print idd_op_ua
 
-* The sweeps start at 0.01 Hz because cmfb_amp integrates below its zero, and the loop phase
-* returns to its DC value only below a few hertz.
+* The sweeps start at 0.01 Hz, so a slow pole of either sign shows in the phase before the DC value
+* is read.
 
 * node-1 loop: voltage injection, then current injection
 alter vinj1 acmag = 1
@@ -60,6 +60,34 @@ if abs(phase0_int) < 30
   let fc_int_mhz = fc_int / 1e6
   print pm_int_deg fc_int_mhz
 end
+
+* Least distance of the phase from 180 degrees wherever the gain is at least one, and the gain
+* margin at each pass of the phase through 180 degrees with gain above one. A pass counts as no
+* distance, because the grid can step over it.
+let dist_int = 180 / pi * abs(ph(-t_int)) + 360 * (mag(t_int) lt 1)
+let pm_min_int_deg = vecmin(dist_int)
+let re_int = real(t_int)
+let im_int = imag(t_int)
+let n180_int = 0
+let gain_margin_int_db = 1000
+let k = 1
+while k < length(t_int)
+  let km = k - 1
+  if (im_int[k] * im_int[km] le 0) and (re_int[k] lt 0) and (mag_int[k] gt 0)
+    let n180_int = n180_int + 1
+    let gain_db = (mag_int[k] + mag_int[km]) / 2
+    if gain_db lt gain_margin_int_db
+      let gain_margin_int_db = gain_db
+    end
+  end
+  let k = k + 1
+end
+print n180_int
+if n180_int gt 0
+  let pm_min_int_deg = 0
+  print gain_margin_int_db
+end
+print pm_min_int_deg
 alter iinj1 acmag = 0
 
 * output loop
@@ -89,5 +117,30 @@ if abs(phase0_out) < 30
   let fc_out_mhz = fc_out / 1e6
   print pm_out_deg fc_out_mhz
 end
+
+let dist_out = 180 / pi * abs(ph(-t_out)) + 360 * (mag(t_out) lt 1)
+let pm_min_out_deg = vecmin(dist_out)
+let re_out = real(t_out)
+let im_out = imag(t_out)
+let n180_out = 0
+let gain_margin_out_db = 1000
+let k = 1
+while k < length(t_out)
+  let km = k - 1
+  if (im_out[k] * im_out[km] le 0) and (re_out[k] lt 0) and (mag_out[k] gt 0)
+    let n180_out = n180_out + 1
+    let gain_db = (mag_out[k] + mag_out[km]) / 2
+    if gain_db lt gain_margin_out_db
+      let gain_margin_out_db = gain_db
+    end
+  end
+  let k = k + 1
+end
+print n180_out
+if n180_out gt 0
+  let pm_min_out_deg = 0
+  print gain_margin_out_db
+end
+print pm_min_out_deg
 .endc
 .end

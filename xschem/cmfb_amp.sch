@@ -15,14 +15,49 @@ T {pd is not used: every branch is fed from vbn or vbp, which the bias cell clam
 T {folding sources} -120 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPX L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbq}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=vdd}
-T {15/2: 3/4 of a vbp unit, 7.5 uA} 60 -330 0 0 0.2 0.2 {}
+T {15/2: twice MQ, 10 uA} 60 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MPY L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l5 lab=vdd}
-T {15/2, matched to MPX: a vbp source at DC,} 1060 -340 0 0 0.2 0.2 {}
+T {15/2, matched to MPX: a vbq source at DC,} 1060 -340 0 0 0.2 0.2 {}
 T {a diode on cmc above the zero} 1060 -320 0 0 0.2 0.2 {}
+T {local source bias} -120 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=MQ L=2 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 -630 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 120 -600 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 80 -600 0 0 {name=l61 lab=vbq}
+C {lab_pin.sym} 120 -570 0 1 {name=l62 lab=vbq}
+T {7.5/2 diode at 5 uA: RZ returns here,} 160 -650 0 0 0.2 0.2 {}
+T {so the zero network never loads vbp} 160 -630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -480 0 0 {name=MQN L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -510 0 1 {name=l63 lab=vbq}
+C {lab_pin.sym} 80 -480 0 0 {name=l64 lab=vbn}
+C {lab_pin.sym} 120 -480 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 120 -450 0 1 {name=l66 lab=vss}
+T {3/1: half a vbn unit} 160 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -600 0 0 {name=MPDQ L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -630 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 480 -600 0 0 {name=l68 lab=pdb}
+C {lab_pin.sym} 520 -600 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 520 -570 0 1 {name=l70 lab=vbq}
+T {vbq to vdd in PD, as cmc,} 560 -620 0 0 0.2 0.2 {}
+T {so CZ wakes with no charge} 560 -600 0 0 0.2 0.2 {}
+T {DC gain setting} 860 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -460 0 0 {name=MPXB L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -490 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 880 -460 0 0 {name=l72 lab=vbp}
+C {lab_pin.sym} 920 -460 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 920 -430 0 1 {name=l74 lab=fx}
+T {5/2 on vbp: the reference for MPYB} 600 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -460 0 0 {name=MPYB L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -490 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 1180 -460 0 0 {name=l76 lab=cmc}
+C {lab_pin.sym} 1220 -460 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1220 -430 0 1 {name=l78 lab=fy}
+T {5/2 on cmc: a diode through MCY that holds the DC gain} 1000 -660 0 0 0.2 0.2 {}
+T {near 3.7, and balances at cmc = vbp} 1000 -640 0 0 0.2 0.2 {}
 T {cascodes} -120 -230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=MCX L=0.7 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=vcp}
@@ -55,8 +90,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=MRB L=1 W=2 nf=1 mult=1 ad=
 C {lab_pin.sym} 720 100 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MSB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 100 0 1 {name=l13 lab=vss}
-T {2/1 lvt at 1.25 uA: gm 21 uS,} 260 -130 0 0 0.2 0.2 {}
-T {so cmc gains about 0.6 over the sensed CM above the zero} 260 -110 0 0 0.2 0.2 {}
+T {2/1 lvt at 2.5 uA: cmc gains about 3.7 over the sensed CM} 260 -130 0 0 0.2 0.2 {}
+T {at DC and 0.8 above the zero} 260 -110 0 0 0.2 0.2 {}
 C {ipin.sym} 240 100 0 0 {name=p3 lab=senp}
 N 240 100 280 100 {lab=senp}
 C {ipin.sym} 850 100 0 0 {name=p4 lab=senn}
@@ -76,16 +111,16 @@ N 720 130 820 130 {lab=tail_b}
 N 820 130 920 130 {lab=tail_b}
 N 820 130 820 230 {lab=tail_b}
 T {tails} 360 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MTA L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MTA L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 260 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 420 260 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 290 0 1 {name=l16 lab=vss}
-T {1.5/1: quarter vbn unit, 2.5 uA} 460 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MTB L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3/1: half a vbn unit, 5 uA} 460 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MTB L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 260 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 820 260 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 820 290 0 1 {name=l19 lab=vss}
-T {1.5/1, as MTA} 860 270 0 0 0.2 0.2 {}
+T {3/1, as MTA} 860 270 0 0 0.2 0.2 {}
 T {output mirror} -120 70 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MNCX L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l20 lab=vcn}
@@ -180,9 +215,9 @@ C {lab_pin.sym} 1480 -390 0 0 {name=l45 lab=vss}
 N 1500 -420 1500 -440 {lab=rz1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -470 0 0 {name=RZ1 L=48.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 -470 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} 1500 -500 0 1 {name=l47 lab=vbp}
+C {lab_pin.sym} 1500 -500 0 1 {name=l47 lab=vbq}
 T {4 x 0.35/48.5 high-po, 180 kohm: with CZ,} 1540 -380 0 0 0.2 0.2 {}
-T {a zero near 0.5 MHz, well under both crossovers} 1540 -360 0 0 0.2 0.2 {}
+T {a zero near 0.5 MHz, well under both crossovers; MPYB caps the gain below it} 1540 -360 0 0 0.2 0.2 {}
 N 1500 -190 1440 -190 {lab=gs}
 N 1440 -190 1440 -560 {lab=gs}
 N 1440 -560 940 -560 {lab=gs}
