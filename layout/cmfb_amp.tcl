@@ -115,7 +115,7 @@ proc diode {name side} {
 }
 
 # channel: one met3 vertical per net, met2 tracks come in from the rows
-array set channel {gs 41.5 cmc 42.2 vbp 42.9 vss 43.6 vdd 44.3 vbn 45.0 vcn 45.7 vcp 46.4 fx 47.1 fy 47.8 xm 48.5}
+array set channel {gs 41.5 cmc 42.2 vbp 42.9 vss 43.6 vdd 44.3 vbn 45.0 vcn 45.7 vcp 46.4 fx 47.1 fy 47.8 xm 48.5 vbq 49.2}
 array set reach {}
 
 proc note_reach {net y} {
@@ -141,7 +141,7 @@ proc rail {net y x2} {
 }
 
 # ---------------------------------------------------------------
-# row 1: bias sinks, sense pairs with dummies, tails (bottoms of the guard rings at y = 2)
+# row 1: bias sinks, sense pairs with dummies, tails, vbq sink (bottoms of the guard rings at y = 2)
 
 place MBPN nfet_01v8 1.5 1 51.8 3.62
 place MBN nfet_01v8 0.5 4 56.4 3.12
@@ -152,8 +152,9 @@ foreach name $sense {
     place $name nfet_01v8_lvt 2 1 $x 3.87
     set x [expr {$x + 2.43}]
 }
-place MTA nfet_01v8 1.5 1 76.25 3.62
-place MTB nfet_01v8 1.5 1 78.68 3.62
+place MTA nfet_01v8 3 1 76.25 4.37
+place MTB nfet_01v8 3 1 78.68 4.37
+place MQN nfet_01v8 3 1 81.11 4.37
 
 # dummies: every terminal to the ring
 foreach name {DUML DUMR} {
@@ -189,8 +190,13 @@ set vref_y [pady MRA bot]
 rect metal1 [lindex [centre MRA] 0] [expr {$vref_y - 0.115}] [lindex [centre MRB] 0] [expr {$vref_y + 0.115}]
 
 # tail and bias gates on vbn
-foreach name {MBPN MTA MTB} { tap_gate $name bot }
-track vbn [pady MTA bot] [lindex [centre MTB] 0]
+foreach name {MBPN MTA MTB MQN} { tap_gate $name bot }
+track vbn [pady MTA bot] [lindex [centre MQN] 0]
+
+# vbq sink
+tie_source MQN R
+tap_sd MQN L 5.20
+track vbq 5.20 [sdx MQN L]
 
 # cascode bias sinks
 tie_source MBPN L
@@ -201,8 +207,8 @@ diode MBN R
 tap_sd MBN R 3.10
 track vcn 3.10 [sdx MBN R]
 
-rail vss 2.085 80.0
-foreach name {MBPN MBN DUML MSA MRA MRB MSB DUMR MTA MTB} {
+rail vss 2.085 82.4
+foreach name {MBPN MBN DUML MSA MRA MRB MSB DUMR MTA MTB MQN} {
     lassign [centre $name] cx cy
     mcon $cx [ringy $name bot]
 }
@@ -255,6 +261,7 @@ foreach name $folding {
 }
 place MBP pfet_01v8_lvt 0.42 0.7 60.84 30.875
 place MPD pfet_01v8 1 0.35 63.465 30.585
+place MPDQ pfet_01v8 1 0.35 65.245 30.585
 
 foreach name {MCX1 MCX2} { tap_sd $name L 29.285 }
 track fx 29.285 [sdx MCX2 L]
@@ -273,14 +280,25 @@ tap_gate MBP top
 track vcp [pady MBP top] [lindex [centre MBP] 0]
 tie_source MPD L
 
-rail vdd 31.915 65.0
-foreach name [concat $folding MBP MPD] {
+# MPDQ shares MPD's gate and rises to the vbq track of row 4 on met3
+tie_source MPDQ L
+rect metal1 [lindex [centre MPD] 0] [expr {[pady MPD top] - 0.115}] [lindex [centre MPDQ] 0] [expr {[pady MPD top] + 0.115}]
+set riser [sdx MPDQ R]
+via1 $riser 30.45
+vwire metal2 $riser 30.45 31.2
+via2 $riser 31.2
+vwire metal3 $riser 31.0 34.7
+via2 $riser 34.5
+
+rail vdd 31.915 66.2
+foreach name [concat $folding MBP MPD MPDQ] {
     lassign [centre $name] cx cy
     mcon $cx [ringy $name top]
 }
 
 # ---------------------------------------------------------------
-# row 4: folding sources X Y Y X and the vcn bias source (tops of the guard rings at y = 42)
+# row 4: folding sources X Y Y X, the vcn bias source, the DC gain pair and the vbq diode (tops of the
+# guard rings at y = 42)
 
 set sources {MPX1 MPY1 MPY2 MPX2}
 set x 52.3
@@ -289,28 +307,42 @@ foreach name $sources {
     set x [expr {$x + 3.43}]
 }
 place MBNP pfet_01v8_lvt 5 2 66.69 38.585
+place MPXB pfet_01v8_lvt 5 2 70.12 38.585
+place MPYB pfet_01v8_lvt 5 2 73.55 38.585
+place MQ pfet_01v8_lvt 7.5 2 77.65 37.335
 
-foreach name [concat $sources MBNP] { tie_source $name L }
-foreach name {MPX1 MPX2} { tap_sd $name R 40.635 }
-track fx 40.635 [sdx MPX2 R]
-foreach name {MPY1 MPY2} { tap_sd $name R 40.185 }
-track fy 40.185 [sdx MPY2 R]
+foreach name [concat $sources MBNP MPXB MPYB MQ] { tie_source $name L }
+foreach name {MPX1 MPX2 MPXB} { tap_sd $name R 40.635 }
+track fx 40.635 [sdx MPXB R]
+foreach name {MPY1 MPY2 MPYB} { tap_sd $name R 40.185 }
+track fy 40.185 [sdx MPYB R]
 tap_sd MBNP R 39.735
 track vcn 39.735 [sdx MBNP R]
 
-foreach name {MPX1 MPX2 MBNP} { tap_gate $name top }
-track vbp [pady MBNP top] [lindex [centre MBNP] 0]
+foreach name {MPX1 MPX2} { tap_gate $name top }
+track vbq [pady MPX2 top] [lindex [centre MPX2] 0]
+diode MQ R
+tap_sd MQ R 34.50
+track vbq 34.50 [sdx MQ R]
+foreach name {MBNP MPXB} { tap_gate $name bot }
+track vbp [pady MPXB bot] [lindex [centre MPXB] 0]
 foreach name {MPY1 MPY2} { tap_gate $name bot }
 track gs [pady MPY2 bot] [lindex [centre MPY2] 0]
 
-rail vdd 41.915 69.0
-foreach name [concat $sources MBNP] {
+# MPYB's gate leaves the row upwards to reach cmc above the vdd rail
+tap_gate MPYB top
+lassign [centre MPYB] cx cy
+vwire metal2 $cx [pady MPYB top] 42.6 0.2
+track cmc 42.6 $cx
+
+rail vdd 41.915 79.4
+foreach name [concat $sources MBNP MPXB MPYB MQ] {
     lassign [centre $name] cx cy
     mcon $cx [ringy $name top]
 }
 
 # one well under both PMOS rows
-rect nwell 49.9 14.9 69.2 42.2
+rect nwell 49.9 14.9 80.2 42.2
 
 # ---------------------------------------------------------------
 # RZ in four segments, in series up and down
@@ -332,7 +364,7 @@ rect metal1 [expr {$resistor(RZ1) - 0.125}] 2.6 [expr {$resistor(RZ2) + 0.125}] 
 rect metal1 [expr {$resistor(RZ2) - 0.125}] 53.1 [expr {$resistor(RZ3) + 0.125}] 53.4
 rect metal1 [expr {$resistor(RZ3) - 0.125}] 2.6 [expr {$resistor(RZ4) + 0.125}] 2.9
 via1 $resistor(RZ1) 53.9
-track vbp 53.9 $resistor(RZ1)
+track vbq 53.9 $resistor(RZ1)
 via1 $resistor(RZ4) 52.6
 track gs 52.6 $resistor(RZ4)
 foreach name {RZ1 RZ2 RZ3 RZ4} { mcon $resistor($name) 1.105 }
@@ -368,7 +400,7 @@ foreach net [array names reach] {
 label_at vdd metal3 $channel(vdd) 41.915
 label_at vss metal3 $channel(vss) 2.085
 label_at vbn metal3 $channel(vbn) [pady MTA bot]
-label_at vbp metal3 $channel(vbp) 41.405
+label_at vbp metal3 $channel(vbp) [pady MPXB bot]
 label_at cmc metal3 $channel(cmc) 20.0
 foreach {port name} {senp MSA senn MSB} {
     lassign [centre $name] cx cy
@@ -378,11 +410,14 @@ foreach {port name} {senp MSA senn MSB} {
 }
 label_at vref metal1 [expr {([lindex [centre MRA] 0] + [lindex [centre MRB] 0]) / 2.0}] $vref_y
 # the generated gate contacts of a 0.35 um device are under the met1 minimum area
-lassign [centre MPD] cx cy
-foreach side {top bot} {
-    set y [pady MPD $side]
-    rect metal1 [expr {$cx - 0.2}] [expr {$y - 0.115}] [expr {$cx + 0.2}] [expr {$y + 0.115}]
+foreach name {MPD MPDQ} {
+    lassign [centre $name] cx cy
+    foreach side {top bot} {
+        set y [pady $name $side]
+        rect metal1 [expr {$cx - 0.2}] [expr {$y - 0.115}] [expr {$cx + 0.2}] [expr {$y + 0.115}]
+    }
 }
+lassign [centre MPD] cx cy
 label_at pdb metal1 $cx [pady MPD top]
 rect metal1 79.6 5.0 80.0 5.4
 label_at pd metal1 79.8 5.2
@@ -392,7 +427,7 @@ label_at tail_a metal2 [sdx MTA R] 3.10
 label_at tail_b metal2 [sdx MTB L] 3.55
 label_at nx metal2 [sdx MNCX2 L] 8.10
 label_at ny metal2 [sdx MNCY2 L] 8.55
-foreach net {fx fy xm gs vcp vcn} {
+foreach net {fx fy xm gs vcp vcn vbq} {
     lassign $reach($net) low high
     label_at $net metal3 $channel($net) $low
 }
