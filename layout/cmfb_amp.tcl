@@ -345,10 +345,10 @@ foreach name [concat $sources MBNP MPXB MPYB MQ] {
 rect nwell 49.9 14.9 80.2 42.2
 
 # ---------------------------------------------------------------
-# RZ in four segments, in series up and down
+# RZ in two segments, joined at the bottom
 
 set x 34.5
-foreach name {RZ1 RZ2 RZ3 RZ4} {
+foreach name {RZ1 RZ2} {
     box 0 0 0 0
     set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
     dict set params l 48.5
@@ -361,13 +361,11 @@ foreach name {RZ1 RZ2 RZ3 RZ4} {
     set x [expr {$x + 1.48}]
 }
 rect metal1 [expr {$resistor(RZ1) - 0.125}] 2.6 [expr {$resistor(RZ2) + 0.125}] 2.9
-rect metal1 [expr {$resistor(RZ2) - 0.125}] 53.1 [expr {$resistor(RZ3) + 0.125}] 53.4
-rect metal1 [expr {$resistor(RZ3) - 0.125}] 2.6 [expr {$resistor(RZ4) + 0.125}] 2.9
 via1 $resistor(RZ1) 53.9
 track vbq 53.9 $resistor(RZ1)
-via1 $resistor(RZ4) 52.6
-track gs 52.6 $resistor(RZ4)
-foreach name {RZ1 RZ2 RZ3 RZ4} { mcon $resistor($name) 1.105 }
+via1 $resistor(RZ2) 52.6
+track gs 52.6 $resistor(RZ2)
+foreach name {RZ1 RZ2} { mcon $resistor($name) 1.105 }
 rail vss 1.105 [expr {$resistor(RZ1) - 0.3}]
 
 # ---------------------------------------------------------------

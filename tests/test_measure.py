@@ -284,3 +284,97 @@ def test_post_startup_of_a_dead_reference_fails_both_rows(tmp_path):
 def test_post_startup_refuses_a_dead_live_value(tmp_path):
     startup_record(tmp_path, 1e-9, 0.0, 1e-9)
     assert run_post("startup", tmp_path).returncode != 0
+
+
+# common-mode kicks
+
+from measure import kick_settling, pulse_intervals  # noqa: E402
+
+KICK_STEP = 2e-9
+
+
+def settling_record(taus, amplitudes, window=4e-6, start=1e-6):
+    """One kick per window, each followed by an exponential decay of the given time constant."""
+    time = np.arange(0, start + window * len(taus) + KICK_STEP / 2, KICK_STEP)
+    trace = np.full(time.size, 0.9)
+    kick = np.zeros(time.size)
+    ends = []
+    for index, (tau, amplitude) in enumerate(zip(taus, amplitudes)):
+        begin = start + index * window
+        end = begin + 10e-9
+        kick[(time >= begin) & (time < end)] = 1.0
+        after = (time >= end) & (time < begin + window)
+        trace[after] += amplitude * np.exp(-(time[after] - end) / tau)
+        ends.append((end, begin + window))
+    return time, trace, kick, ends
+
+
+def test_kick_settling_of_known_exponential():
+    time, trace, _, ends = settling_record([0.1e-6], [0.3])
+    settle, excursion = kick_settling(time, {"cm": trace}, *ends[0])
+    assert settle == pytest.approx(0.1e-6 * math.log(0.3 / 1e-3), rel=1e-3)
+    assert excursion == pytest.approx(0.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0.1e-6, 0.2e-6), (0.2e-6, 0.1e-6)])
+def test_kick_settling_takes_the_slower_trace(order):
+    time, fast, _, ends = settling_record([order[0]], [0.03])
+    _, slow, _, _ = settling_record([order[1]], [0.03])
+    settle, _ = kick_settling(time, {"a": fast, "b": slow}, *ends[0])
+    assert settle == pytest.approx(0.2e-6 * math.log(0.03 / 1e-3), rel=1e-3)
+
+
+def test_kick_that_never_settles_gives_the_whole_window():
+    time, trace, _, ends = settling_record([0.1e-6], [0.3])
+    kick_end, window_end = ends[0]
+    ringing = (time > kick_end) & (time <= window_end)
+    trace[ringing] += 5e-3 * np.sin(2 * math.pi * 1e6 * time[ringing])
+    settle, _ = kick_settling(time, {"cm": trace}, kick_end, window_end)
+    assert settle == pytest.approx(window_end - kick_end)
+
+
+def test_pulse_intervals_finds_each_kick():
+    time, _, kick, ends = settling_record([0.1e-6, 0.1e-6], [0.3, 0.03])
+    kick[time >= 5e-6] *= 0.1
+    found = pulse_intervals(time, kick)
+    assert len(found) == 2
+    assert found[0][1] == pytest.approx(ends[0][0], abs=KICK_STEP)
+
+
+def test_pulse_at_the_edge_of_the_record_fails():
+    time = np.arange(0, 1e-6, KICK_STEP)
+    with pytest.raises(MeasureError):
+        pulse_intervals(time, np.ones(time.size))
+
+
+def test_kick_window_past_the_record_fails():
+    time, trace, _, ends = settling_record([0.1e-6], [0.3])
+    with pytest.raises(MeasureError):
+        kick_settling(time, {"cm": trace}, ends[0][0], time[-1] + 1e-6)
+
+
+def test_post_kick_fails_on_missing_and_garbled_records(tmp_path):
+    script = os.path.join(ROOT, "tools", "post_kick.py")
+    missing = subprocess.run([sys.executable, script, "--dir", str(tmp_path)], capture_output=True)
+    assert missing.returncode != 0
+    (tmp_path / "cm_kick.txt").write_text("time kick_n1 kick_n2 cm_out cm_n1\n0 0 0 0.9 0.9\n1e-9 0 0 nan 0.9\n")
+    garbled = subprocess.run([sys.executable, script, "--dir", str(tmp_path)], capture_output=True)
+    assert garbled.returncode != 0
+
+
+def test_post_kick_names_each_kick_and_the_worst(tmp_path):
+    time, trace, kick, _ = settling_record([0.1e-6, 0.3e-6, 0.05e-6, 0.2e-6], [0.03, 0.3, 0.03, 0.3])
+    scale = np.ones(time.size)
+    scale[(time > 0.5e-6) & (time < 1.5e-6)] = 0.1
+    scale[(time > 8.5e-6) & (time < 9.5e-6)] = 0.1
+    kick_n1 = np.where(time < 9e-6, kick * scale, 0.0)
+    kick_n2 = np.where(time >= 9e-6, kick * scale, 0.0)
+    write_wrdata(tmp_path / "cm_kick.txt", {"time": time, "kick_n1": kick_n1, "kick_n2": kick_n2,
+                                             "cm_out": trace, "cm_n1": trace, "cm_n2": trace})
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "post_kick.py"), "--dir", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["t_settle_n1_large_us"]) == pytest.approx(0.3 * math.log(0.3 / 1e-3), rel=1e-3)
+    assert float(figures["t_settle_us"]) == pytest.approx(0.3 * math.log(0.3 / 1e-3), rel=1e-3)
+    assert float(figures["excursion_max_mv"]) == pytest.approx(300, rel=1e-3)

@@ -170,3 +170,48 @@ def wake_time(time, pd, vd_wake, vd_ref, cm_wake, cm_ref, vd_source, frequency,
 
     return max(last_time_outside(time, difference, band, fall),
                last_time_outside(time, common, cm_band, fall))
+
+
+def pulse_intervals(time, signal, fraction=0.01):
+    """Start and end times of each pulse, where abs(signal) exceeds `fraction` of its largest value."""
+    time, signal = _record(time, signal, 3)
+    peak = np.max(np.abs(signal))
+    if not peak > 0:
+        return []
+    above = np.abs(signal) > fraction * peak
+    edges = np.diff(above.astype(int))
+    starts = list(np.nonzero(edges == 1)[0] + 1)
+    ends = list(np.nonzero(edges == -1)[0] + 1)
+    if above[0] or above[-1]:
+        raise MeasureError("a pulse runs into the edge of the record")
+    return [(time[s], time[e]) for s, e in zip(starts, ends)]
+
+
+def kick_settling(time, traces, kick_end, window_end, band=1e-3, tail=0.5e-6):
+    """Settling time after one kick and the largest excursion, over several traces.
+
+    Each trace's final level is its mean over the last `tail` of the window. The settling time is the
+    last time any trace lies more than `band` from its final level, counted from `kick_end`. A trace
+    that still moves by more than `band` within that tail has not settled, and the whole window is
+    returned, which fails any row shorter than the window.
+    """
+    time = np.asarray(time, dtype=float)
+    if window_end - kick_end <= tail or window_end > time[-1] + 1e-15:
+        raise MeasureError("settling window shorter than its tail or past the end of the record")
+    inside = (time >= kick_end) & (time <= window_end)
+    late = inside & (time >= window_end - tail)
+    if np.count_nonzero(late) < 3:
+        raise MeasureError("too few samples in the tail of the settling window")
+
+    settle = 0.0
+    excursion = 0.0
+    for name, trace in traces.items():
+        time_in, trace_in = _record(time[inside], np.asarray(trace, dtype=float)[inside], 3)
+        final = np.mean(np.asarray(trace, dtype=float)[late])
+        error = trace_in - final
+        excursion = max(excursion, float(np.max(np.abs(error))))
+        if np.any(np.abs(error[time_in >= window_end - tail]) > band):
+            settle = window_end - kick_end
+            continue
+        settle = max(settle, last_time_outside(time_in, error, band, kick_end))
+    return settle, excursion

@@ -204,20 +204,15 @@ N 1500 -120 1500 -100 {lab=cmc}
 T {30x30 MIM, 1.8 pF, the largest unit: bottom plate on cmc} 1540 -160 0 0 0.2 0.2 {}
 N 1500 -180 1500 -190 {lab=gs}
 N 1500 -190 1500 -200 {lab=gs}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -230 0 0 {name=RZ4 L=48.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1480 -230 0 0 {name=l43 lab=vss}
-N 1500 -260 1500 -280 {lab=rz3}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -310 0 0 {name=RZ3 L=48.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1480 -310 0 0 {name=l44 lab=vss}
-N 1500 -340 1500 -360 {lab=rz2}
+N 1500 -200 1500 -360 {lab=gs}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -390 0 0 {name=RZ2 L=48.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 -390 0 0 {name=l45 lab=vss}
 N 1500 -420 1500 -440 {lab=rz1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -470 0 0 {name=RZ1 L=48.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 -470 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1500 -500 0 1 {name=l47 lab=vbq}
-T {4 x 0.35/48.5 high-po, 180 kohm: with CZ,} 1540 -380 0 0 0.2 0.2 {}
-T {a zero near 0.5 MHz, well under both crossovers; MPYB caps the gain below it} 1540 -360 0 0 0.2 0.2 {}
+T {2 x 0.35/48.5 high-po, 90 kohm: with CZ, a zero near 1 MHz} 1540 -380 0 0 0.2 0.2 {}
+T {under both crossovers; 180 kohm left a slow tail on a CM kick} 1540 -360 0 0 0.2 0.2 {}
 N 1500 -190 1440 -190 {lab=gs}
 N 1440 -190 1440 -560 {lab=gs}
 N 1440 -560 940 -560 {lab=gs}
@@ -231,6 +226,4 @@ C {lab_pin.sym} 20 0 0 1 {name=l52 lab=xm}
 C {lab_pin.sym} 20 180 0 1 {name=l53 lab=nx}
 C {lab_pin.sym} 1020 180 0 1 {name=l54 lab=ny}
 C {lab_pin.sym} 1500 -190 0 1 {name=l55 lab=gs}
-C {lab_pin.sym} 1500 -260 0 1 {name=l56 lab=rz3}
-C {lab_pin.sym} 1500 -340 0 1 {name=l57 lab=rz2}
 C {lab_pin.sym} 1500 -420 0 1 {name=l58 lab=rz1}
