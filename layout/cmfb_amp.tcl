@@ -152,9 +152,9 @@ foreach name $sense {
     place $name nfet_01v8_lvt 2 1 $x 3.87
     set x [expr {$x + 2.43}]
 }
-place MTA nfet_01v8 3 1 76.25 4.37
-place MTB nfet_01v8 3 1 78.68 4.37
-place MQN nfet_01v8 3 1 81.11 4.37
+place MTA nfet_01v8 2.5 1 76.25 4.12
+place MTB nfet_01v8 2.5 1 78.68 4.12
+place MQN nfet_01v8 3 1 81.78 4.37
 
 # dummies: every terminal to the ring
 foreach name {DUML DUMR} {
@@ -207,7 +207,7 @@ diode MBN R
 tap_sd MBN R 3.10
 track vcn 3.10 [sdx MBN R]
 
-rail vss 2.085 82.4
+rail vss 2.085 83.1
 foreach name {MBPN MBN DUML MSA MRA MRB MSB DUMR MTA MTB MQN} {
     lassign [centre $name] cx cy
     mcon $cx [ringy $name bot]
@@ -309,7 +309,7 @@ foreach name $sources {
 place MBNP pfet_01v8_lvt 5 2 66.69 38.585
 place MPXB pfet_01v8_lvt 5 2 70.12 38.585
 place MPYB pfet_01v8_lvt 5 2 73.55 38.585
-place MQ pfet_01v8_lvt 7.5 2 77.65 37.335
+place MQ pfet_01v8_lvt 10 2 77.65 36.085
 
 foreach name [concat $sources MBNP MPXB MPYB MQ] { tie_source $name L }
 foreach name {MPX1 MPX2 MPXB} { tap_sd $name R 40.635 }

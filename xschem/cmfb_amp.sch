@@ -17,19 +17,19 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPX L=2 W=15 nf=1 mult=1 ad=
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbq}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=vdd}
-T {15/2: twice MQ, 10 uA} 60 -330 0 0 0.2 0.2 {}
+T {15/2: 1.5 MQ, 7.5 uA, 50 mV over Vdsat at ff_hot_highrc} 60 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MPY L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l5 lab=vdd}
 T {15/2, matched to MPX: a vbq source at DC,} 1060 -340 0 0 0.2 0.2 {}
 T {a diode on cmc above the zero} 1060 -320 0 0 0.2 0.2 {}
 T {local source bias} -120 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=MQ L=2 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=MQ L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -630 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 120 -600 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 80 -600 0 0 {name=l61 lab=vbq}
 C {lab_pin.sym} 120 -570 0 1 {name=l62 lab=vbq}
-T {7.5/2 diode at 5 uA: RZ returns here,} 160 -650 0 0 0.2 0.2 {}
+T {10/2 diode at 5 uA: RZ returns here,} 160 -650 0 0 0.2 0.2 {}
 T {so the zero network never loads vbp} 160 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -480 0 0 {name=MQN L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -510 0 1 {name=l63 lab=vbq}
@@ -111,16 +111,17 @@ N 720 130 820 130 {lab=tail_b}
 N 820 130 920 130 {lab=tail_b}
 N 820 130 820 230 {lab=tail_b}
 T {tails} 360 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MTA L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MTA L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 260 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 420 260 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 290 0 1 {name=l16 lab=vss}
-T {3/1: half a vbn unit, 5 uA} 460 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MTB L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2.5/1 at 4.2 uA: sets the gain above the zero,} 460 270 0 0 0.2 0.2 {}
+T {so the output loop keeps 55 degrees at ff_hot} 460 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MTB L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 260 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 820 260 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 820 290 0 1 {name=l19 lab=vss}
-T {3/1, as MTA} 860 270 0 0 0.2 0.2 {}
+T {2.5/1, as MTA} 860 270 0 0 0.2 0.2 {}
 T {output mirror} -120 70 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MNCX L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l20 lab=vcn}
