@@ -22,6 +22,8 @@ save @m.xdut.xcore.xcm1.xmta.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xcm1.xm
 save @m.xdut.xcore.xcm1.xmtb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xcm1.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xcm1.xmpx.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm1.xmpx.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xcm1.xmpy.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm1.xmpy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xcm1.xmpxb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm1.xmpxb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xcm1.xmpyb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm1.xmpyb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xcm1.xmcx.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm1.xmcx.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xcm1.xmcy.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm1.xmcy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xcm1.xmncx.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xcm1.xmncx.msky130_fd_pr__nfet_01v8[vdsat]
@@ -32,6 +34,8 @@ save @m.xdut.xcore.xcm2.xmta.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xcm2.xm
 save @m.xdut.xcore.xcm2.xmtb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xcm2.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xcm2.xmpx.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm2.xmpx.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xcm2.xmpy.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm2.xmpy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xcm2.xmpxb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm2.xmpxb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xcm2.xmpyb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm2.xmpyb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xcm2.xmcx.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm2.xmcx.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xcm2.xmcy.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xcm2.xmcy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xcm2.xmncx.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xcm2.xmncx.msky130_fd_pr__nfet_01v8[vdsat]
@@ -52,7 +56,11 @@ let margin = @m.xdut.xcore.xcm1.xmpx.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut
 meas tran cm1_xmpx min margin from=2u to=10u
 let margin = @m.xdut.xcore.xcm1.xmpy.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcm1.xmpy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 meas tran cm1_xmpy min margin from=2u to=10u
-let cm1_source_mv = 1000 * min(cm1_xmpx, cm1_xmpy)
+let margin = @m.xdut.xcore.xcm1.xmpxb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcm1.xmpxb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+meas tran cm1_xmpxb min margin from=2u to=10u
+let margin = @m.xdut.xcore.xcm1.xmpyb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcm1.xmpyb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+meas tran cm1_xmpyb min margin from=2u to=10u
+let cm1_source_mv = 1000 * min(min(cm1_xmpx, cm1_xmpy), min(cm1_xmpxb, cm1_xmpyb))
 let margin = @m.xdut.xcore.xcm1.xmcx.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcm1.xmcx.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 meas tran cm1_xmcx min margin from=2u to=10u
 let margin = @m.xdut.xcore.xcm1.xmcy.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcm1.xmcy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -80,7 +88,11 @@ let margin = @m.xdut.xcore.xcm2.xmpx.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut
 meas tran cm2_xmpx min margin from=2u to=10u
 let margin = @m.xdut.xcore.xcm2.xmpy.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcm2.xmpy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 meas tran cm2_xmpy min margin from=2u to=10u
-let cm2_source_mv = 1000 * min(cm2_xmpx, cm2_xmpy)
+let margin = @m.xdut.xcore.xcm2.xmpxb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcm2.xmpxb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+meas tran cm2_xmpxb min margin from=2u to=10u
+let margin = @m.xdut.xcore.xcm2.xmpyb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcm2.xmpyb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+meas tran cm2_xmpyb min margin from=2u to=10u
+let cm2_source_mv = 1000 * min(min(cm2_xmpx, cm2_xmpy), min(cm2_xmpxb, cm2_xmpyb))
 let margin = @m.xdut.xcore.xcm2.xmcx.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcm2.xmcx.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 meas tran cm2_xmcx min margin from=2u to=10u
 let margin = @m.xdut.xcore.xcm2.xmcy.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcm2.xmcy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
