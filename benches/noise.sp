@@ -1,4 +1,4 @@
-* gmc_lpf2 noise, output and input-referred, 10 kHz to 10 MHz
+* gmc_lpf2 noise estimate from .noise, output and input-referred, 10 kHz to 10 MHz
 .include spice/gmc_lpf2.spice
 
 .param vcm=0.9
@@ -34,6 +34,7 @@ wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
 setplot noise2
 print all > noise_sources.txt
 let onoise_uv = onoise_total * 1e6
-print onoise_uv
+let vout_uv = onoise_uv
+print onoise_uv vout_uv
 .endc
 .end

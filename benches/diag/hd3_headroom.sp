@@ -20,7 +20,7 @@ cln outn 0 1p
 
 .control
 set cells = ( xgin xgfb xgint xgq )
-set tails = ( xmt1a xmt1b xmt1c xmt2a xmt2b xmt2c )
+set tails = ( xmt1 xmt2 xmt3 xmt4 )
 set loads = ( xmp1 xmp2 )
 set trims = ( xmc1 xmc2 )
 set cascodes = ( xmpc1 xmpc2 )
@@ -44,7 +44,7 @@ tran 0.5n 10u 0 0.5n
 * dropped after every copy, so a failed measure voids the run instead of repeating an old value.
 
 * tails
-let margins = vector(24)
+let margins = vector(16)
 let index = 0
 foreach cell $cells
   let first = index
@@ -123,8 +123,8 @@ foreach dev xm4 xm12
 end
 let buffer_sink_margin_mv = vecmin(margins)
 
-* tail Vdsat of the input cell, held against 0.115 V at tt
-meas tran tail_vdsat avg @m.xdut.xcore.xgin.xmt1a.msky130_fd_pr__nfet_01v8[vdsat] from=9u to=10u
+* tail Vdsat of the input cell
+meas tran tail_vdsat avg @m.xdut.xcore.xgin.xmt1.msky130_fd_pr__nfet_01v8[vdsat] from=9u to=10u
 let tail_vdsat_mv = 1000 * tail_vdsat
 
 print tail_vdsat_mv
