@@ -143,7 +143,7 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
-# Rows, bottom to top: tails, input pair, cascodes, loads. The degeneration halves stand upright
+# Rows, bottom to top: tail, input pair, cascodes, loads. The degeneration halves stand upright
 # at the left, side by side.
 set y_tail 6.0
 set y_pair 18.0
@@ -155,22 +155,22 @@ set y_res 35.4
 place R1 res_high_po_2p85 2.85 61 1 3.0 $y_res
 place R2 res_high_po_2p85 2.85 61 1 9.0 $y_res
 
-# tail row, interdigitated, with the diode in the middle and a dummy at each end
-set tail_names {DT1 MT1A MT2A MT1B MTB MT2B MT1C MT2C DT2}
-set x 17.0
+# tail row, common-centroid about the diode, with a dummy at each end
+set tail_names {DT1 MT1 MT2 MTB MT3 MT4 DT2}
+set x 21.0
 foreach name $tail_names {
-    place $name nfet_01v8 6.25 2 2 $x $y_tail
-    set x [expr {$x + 7.3}]
+    place $name nfet_01v8 7.5 3 4 $x $y_tail
+    set x [expr {$x + 16.0}]
 }
-place MND nfet_01v8 6 1 1 81.0 [expr {$y_tail - 3.125 + 3.0}]
-place MBN nfet_01v8 3 1 1 86.0 [expr {$y_tail - 3.125 + 1.5}]
+place MND nfet_01v8 6 1 1 129.0 [expr {$y_tail - 3.75 + 3.0}]
+place MBN nfet_01v8 3 1 1 134.0 [expr {$y_tail - 3.75 + 1.5}]
 
 # input pair, ABBA with a dummy at each end
 set pair_names {DP1 M1A M2A M2B M1B DP2}
-set x 32.45
+set x 25.7
 foreach name $pair_names {
-    place $name nfet_01v8_lvt 7.5 1 2 $x $y_pair
-    set x [expr {$x + 5.5}]
+    place $name nfet_01v8_lvt 7.5 1 4 $x $y_pair
+    set x [expr {$x + 8.2}]
 }
 
 # cascodes and the vcasc diode, gates on one line
@@ -178,51 +178,57 @@ place MPC1 pfet_01v8_lvt 23 0.5 8 41.45 $y_cascode
 place MPC2 pfet_01v8_lvt 23 0.5 8 50.95 $y_cascode
 place MB pfet_01v8_lvt 0.7 0.5 1 58.0 [expr {$y_cascode + 11.5 - 0.35}]
 
-# loads, ABBA, with the cmc loads at the ends and the bias diodes at the right; bottoms aligned
-place MC1 pfet_01v8_lvt 6 2 2 17.25 [expr {$y_load_bottom + 3}]
-place MP1A pfet_01v8_lvt 24 4 2 27.45 [expr {$y_load_bottom + 12}]
-place MP2A pfet_01v8_lvt 24 4 2 39.95 [expr {$y_load_bottom + 12}]
-place MP2B pfet_01v8_lvt 24 4 2 52.45 [expr {$y_load_bottom + 12}]
-place MP1B pfet_01v8_lvt 24 4 2 64.95 [expr {$y_load_bottom + 12}]
-place MC2 pfet_01v8_lvt 6 2 2 75.15 [expr {$y_load_bottom + 3}]
-place MPD pfet_01v8_lvt 20 4 2 85.35 [expr {$y_load_bottom + 10}]
-place MPT pfet_01v8_lvt 15 3 2 96.85 [expr {$y_load_bottom + 7.5}]
+# loads, ABBA, with the halves of the cmc loads interleaved at the centre and the bias diodes at
+# the right; bottoms aligned
+place MP1A pfet_01v8_lvt 16 4 2 21.0 [expr {$y_load_bottom + 8}]
+place MP2A pfet_01v8_lvt 16 4 2 33.5 [expr {$y_load_bottom + 8}]
+place MC1A pfet_01v8_lvt 8 2 1 43.0 [expr {$y_load_bottom + 4}]
+place MC2A pfet_01v8_lvt 8 2 1 49.3 [expr {$y_load_bottom + 4}]
+place MC2B pfet_01v8_lvt 8 2 1 55.6 [expr {$y_load_bottom + 4}]
+place MC1B pfet_01v8_lvt 8 2 1 61.9 [expr {$y_load_bottom + 4}]
+place MP2B pfet_01v8_lvt 16 4 2 71.4 [expr {$y_load_bottom + 8}]
+place MP1B pfet_01v8_lvt 16 4 2 83.9 [expr {$y_load_bottom + 8}]
+place MPD pfet_01v8_lvt 20 4 2 96.4 [expr {$y_load_bottom + 10}]
+place MPT pfet_01v8_lvt 15 3 2 107.9 [expr {$y_load_bottom + 7.5}]
 
 # vss: ring metal of the tail row, the resistors and the pair row
-set y_vss [ring_y MT1A]
-hwire metal1 0.8 88.0 $y_vss 0.3
+set y_vss [ring_y MT1]
+hwire metal1 0.8 136.0 $y_vss 0.3
 set y_vss_pair [ring_y M1A]
-hwire metal1 12.5 62.0 $y_vss_pair 0.3
+hwire metal1 12.5 71.0 $y_vss_pair 0.3
 vwire metal1 12.5 $y_vss $y_vss_pair 0.4
 foreach name {DT1 DT2 DP1 DP2} {
     dummy $name
 }
 
-# tails: sources on the ring, drains to tail_p and tail_n, gates on one bar with the diode
+# tail: sources on the ring, drains on the tail bar, gates on one bar with the diode
 set y_tail_p [expr {$y_tail + 1.2}]
 set y_tail_n [expr {$y_tail - 1.2}]
-foreach name {MT1A MT2A MT1B MTB MT2B MT1C MT2C} {
+foreach name {MT1 MT2 MTB MT3 MT4} {
     to_ring $name 0
     to_ring $name 2
+    to_ring $name 4
     gate_bar $name
 }
-hwire metal1 [strip_x MT1A 0] [strip_x MT2C 2] [expr {[top MT1A] + 0.13}] 0.26
-foreach name {MT1A MT1B MT1C} {
-    tap $name 1 $y_tail_p
-}
-foreach name {MT2A MT2B MT2C} {
-    tap $name 1 $y_tail_n
+hwire metal1 [strip_x MT1 0] [strip_x MT4 4] [expr {[top MT1] + 0.13}] 0.26
+foreach name {MT1 MT2 MT3 MT4} {
+    tap $name 1 $y_tail
+    tap $name 3 $y_tail
 }
 to_gate MTB 1
-hwire metal2 3.0 [strip_x MT2C 1] $y_tail_p 0.3
-hwire metal2 9.0 [strip_x MT2C 1] $y_tail_n 0.3
+to_gate MTB 3
+hwire metal2 6.0 [strip_x MT4 3] $y_tail 0.3
+hwire metal2 3.0 14.5 $y_tail_p 0.3
+hwire metal2 9.0 15.5 $y_tail_n 0.3
 
-# degeneration: bottoms to tail_p and tail_n, tops joined at center
+# degeneration: bottoms to tail_p and tail_n, tops joined on the tail, which runs down to the tail bar
 vwire metal2 3.0 [expr {$y_res - 31.5}] $y_tail_p 0.3
 via via1 3.0 [expr {$y_res - 31.5}]
 via via1 9.0 $y_tail_n
-set y_center [expr {$y_res + 31.5}]
-hwire metal1 3.0 9.0 $y_center 0.4
+set y_top [expr {$y_res + 31.5}]
+hwire metal1 3.0 9.0 $y_top 0.4
+via via1 6.0 $y_top
+riser 6.0 $y_tail $y_top
 
 # tail_bias from the tail gates out to the bias branch
 set y_tail_bias 10.6
@@ -238,7 +244,7 @@ foreach name {MND MBN} {
 set y_vbn 11.8
 gate_tap MND $y_vbn
 gate_tap MBN $y_vbn
-hwire metal2 80.0 87.0 $y_vbn 0.3
+hwire metal2 128.0 135.0 $y_vbn 0.3
 set y_mnd [lindex $device(MND) 4]
 set y_mbn [lindex $device(MBN) 4]
 tap MND 1 $y_mnd
@@ -250,20 +256,24 @@ set y_pair_tail_n [expr {$y_pair - 2.4}]
 set y_outn [expr {$y_pair + 1.2}]
 set y_outp [expr {$y_pair + 2.4}]
 foreach name {M1A M1B} {
-    tap $name 0 $y_pair_tail_p
-    tap $name 2 $y_pair_tail_p
+    foreach index {0 2 4} {
+        tap $name $index $y_pair_tail_p
+    }
     tap $name 1 $y_outn
+    tap $name 3 $y_outn
     gate_bar $name
 }
 foreach name {M2A M2B} {
-    tap $name 0 $y_pair_tail_n
-    tap $name 2 $y_pair_tail_n
+    foreach index {0 2 4} {
+        tap $name $index $y_pair_tail_n
+    }
     tap $name 1 $y_outp
+    tap $name 3 $y_outp
     gate_bar $name
 }
-hwire metal2 14.5 [strip_x M1B 2] $y_pair_tail_p 0.3
-hwire metal2 15.5 [strip_x M2B 2] $y_pair_tail_n 0.3
-hwire metal2 [strip_x M1A 1] [strip_x M1B 1] $y_outn 0.3
+hwire metal2 14.5 [strip_x M1B 4] $y_pair_tail_p 0.3
+hwire metal2 15.5 [strip_x M2B 4] $y_pair_tail_n 0.3
+hwire metal2 [strip_x M1A 1] [strip_x M1B 3] $y_outn 0.3
 hwire metal2 [strip_x M2A 1] 53.0 $y_outp 0.3
 riser 14.5 $y_tail_p $y_pair_tail_p
 riser 15.5 $y_tail_n $y_pair_tail_n
@@ -280,12 +290,12 @@ hwire metal2 [lindex $device(M2A) 3] 60.0 $y_inn 0.3
 
 # vdd: ring metal of the cascode, load and bias rows, joined at the right
 set y_vdd_cascode [ring_y MPC1]
-hwire metal1 [expr {[strip_x MPC1 0] - 0.5}] 100.5 $y_vdd_cascode 0.3
+hwire metal1 [expr {[strip_x MPC1 0] - 0.5}] 113.5 $y_vdd_cascode 0.3
 set y_vdd_load [ring_y MP1A]
-hwire metal1 [expr {[strip_x MC1 0] - 0.5}] 100.5 $y_vdd_load 0.3
+hwire metal1 [expr {[strip_x MP1A 0] - 0.5}] 113.5 $y_vdd_load 0.3
 set y_vdd_mb [ring_y MB]
-hwire metal1 [strip_x MB 0] 100.5 $y_vdd_mb 0.3
-vwire metal1 100.5 $y_vdd_cascode $y_vdd_load 0.4
+hwire metal1 [strip_x MB 0] 113.5 $y_vdd_mb 0.3
+vwire metal1 113.5 $y_vdd_cascode $y_vdd_load 0.4
 
 # cascodes: odd strips to outn and outp, even strips to loadn and loadp, gates on vcasc
 set y_cascode_drain [expr {$y_cascode - 4.0}]
@@ -313,25 +323,29 @@ riser [strip_x MPC2 5] $y_outp $y_cascode_drain
 # vcasc over to the 5 uA sink
 set y_vcasc 50.9
 gate_tap MB $y_vcasc
-hwire metal2 [lindex $device(MB) 3] 86.645 $y_vcasc 0.3
+hwire metal2 [lindex $device(MB) 3] [strip_x MBN 1] $y_vcasc 0.3
 riser [strip_x MBN 1] $y_mbn $y_vcasc
 
 # loads: sources on the ring, drains to loadn and loadp
 set y_loadn 56.5
 set y_loadp 58.0
-foreach name {MC1 MP1A MP2A MP2B MP1B MC2 MPD MPT} {
+foreach name {MP1A MP2A MP2B MP1B MPD MPT} {
     to_ring $name 0
     to_ring $name 2
     gate_bar $name
 }
-foreach name {MC1 MP1A MP1B} {
+foreach name {MC1A MC2A MC2B MC1B} {
+    to_ring $name 0
+    gate_bar $name
+}
+foreach name {MC1A MC1B MP1A MP1B} {
     tap $name 1 $y_loadn
 }
-foreach name {MC2 MP2A MP2B} {
+foreach name {MC2A MC2B MP2A MP2B} {
     tap $name 1 $y_loadp
 }
-hwire metal2 [strip_x MC1 1] [strip_x MC2 1] $y_loadn 0.3
-hwire metal2 [strip_x MC1 1] [strip_x MC2 1] $y_loadp 0.3
+hwire metal2 [strip_x MP1A 1] [strip_x MP1B 1] $y_loadn 0.3
+hwire metal2 [strip_x MP1A 1] [strip_x MP1B 1] $y_loadp 0.3
 riser [strip_x MPC1 6] $y_cascode_source $y_loadn
 riser [strip_x MPC2 2] $y_cascode_source $y_loadp
 
@@ -341,14 +355,15 @@ set y_load_bias 80.0
 foreach name {MP1A MP2A MP2B MP1B MPD} {
     gate_tap $name $y_load_bias
 }
-hwire metal2 [lindex $device(MP1A) 3] [lindex $device(MPD) 3] $y_load_bias 0.3
+hwire metal2 [lindex $device(MP1A) 3] [strip_x MND 1] $y_load_bias 0.3
 riser [strip_x MND 1] $y_mnd $y_load_bias
 
 # cmc on the trim loads
 set y_cmc 81.0
-gate_tap MC1 $y_cmc
-gate_tap MC2 $y_cmc
-hwire metal2 [lindex $device(MC1) 3] [lindex $device(MC2) 3] $y_cmc 0.3
+foreach name {MC1A MC2A MC2B MC1B} {
+    gate_tap $name $y_cmc
+}
+hwire metal2 [lindex $device(MC1A) 3] [lindex $device(MC1B) 3] $y_cmc 0.3
 
 # tail bias source from vbp
 set y_mpt [expr {$y_load_bottom + 5}]
@@ -364,10 +379,10 @@ pin outp metal2 52.5 $y_outp
 pin outn metal2 45.0 $y_outn
 pin cmc metal2 45.0 $y_cmc
 pin vbp metal1 [strip_x MPT 1] [expr {[top MPT] + 0.13}]
-pin vbn metal2 83.0 $y_vbn
-pin tail_p metal2 20.0 $y_tail_p
-pin tail_n metal2 20.0 $y_tail_n
-pin center metal1 6.0 $y_center
+pin vbn metal2 131.0 $y_vbn
+pin tail_p metal2 12.0 $y_tail_p
+pin tail_n metal2 12.0 $y_tail_n
+pin tail metal2 20.0 $y_tail
 
 select top cell
 save gm_cell
