@@ -25,6 +25,7 @@ cln outn 0 1p
 .control
 save outp outn sp sn xdut.xcore.n1p xdut.xcore.n1n xdut.xcore.n2p xdut.xcore.n2n
 save xdut.xcore.xgin.tail_p xdut.xcore.xgin.tail_n xdut.xcore.xgq.tail_p xdut.xcore.xgq.tail_n
+save xdut.xcore.xgin.tail xdut.xcore.xgq.tail
 tran 0.5n 10u 0 0.5n
 
 * node levels only, so the deck runs unchanged on the extracted cell
@@ -38,6 +39,10 @@ meas tran n1cm_mv avg n1cm from=9u to=10u
 meas tran n2cm_mv avg n2cm from=9u to=10u
 meas tran tail_in_mv avg tail_in from=9u to=10u
 meas tran tail_q_mv avg tail_q from=9u to=10u
+let shared_tail_in = v(xdut.xcore.xgin.tail) * 1000
+let shared_tail_q = v(xdut.xcore.xgq.tail) * 1000
+meas tran shared_tail_in_mv avg shared_tail_in from=9u to=10u
+meas tran shared_tail_q_mv avg shared_tail_q from=9u to=10u
 
 linearize outp outn sp sn
 let vout = v(outp) - v(outn)

@@ -159,11 +159,11 @@ place R2 res_high_po_2p85 2.85 61 1 9.0 $y_res
 set tail_names {DT1 MT1 MT2 MTB MT3 MT4 DT2}
 set x 21.0
 foreach name $tail_names {
-    place $name nfet_01v8 7.5 3 4 $x $y_tail
-    set x [expr {$x + 16.0}]
+    place $name nfet_01v8 7.5 2 4 $x $y_tail
+    set x [expr {$x + 12.5}]
 }
-place MND nfet_01v8 6 1 1 129.0 [expr {$y_tail - 3.75 + 3.0}]
-place MBN nfet_01v8 3 1 1 134.0 [expr {$y_tail - 3.75 + 1.5}]
+place MND nfet_01v8 6 1 1 105.5 [expr {$y_tail - 3.75 + 3.0}]
+place MBN nfet_01v8 3 1 1 110.5 [expr {$y_tail - 3.75 + 1.5}]
 
 # input pair, ABBA with a dummy at each end
 set pair_names {DP1 M1A M2A M2B M1B DP2}
@@ -193,7 +193,7 @@ place MPT pfet_01v8_lvt 15 3 2 107.9 [expr {$y_load_bottom + 7.5}]
 
 # vss: ring metal of the tail row, the resistors and the pair row
 set y_vss [ring_y MT1]
-hwire metal1 0.8 136.0 $y_vss 0.3
+hwire metal1 0.8 112.5 $y_vss 0.3
 set y_vss_pair [ring_y M1A]
 hwire metal1 12.5 71.0 $y_vss_pair 0.3
 vwire metal1 12.5 $y_vss $y_vss_pair 0.4
@@ -244,7 +244,7 @@ foreach name {MND MBN} {
 set y_vbn 11.8
 gate_tap MND $y_vbn
 gate_tap MBN $y_vbn
-hwire metal2 128.0 135.0 $y_vbn 0.3
+hwire metal2 104.5 111.5 $y_vbn 0.3
 set y_mnd [lindex $device(MND) 4]
 set y_mbn [lindex $device(MBN) 4]
 tap MND 1 $y_mnd
@@ -379,7 +379,7 @@ pin outp metal2 52.5 $y_outp
 pin outn metal2 45.0 $y_outn
 pin cmc metal2 45.0 $y_cmc
 pin vbp metal1 [strip_x MPT 1] [expr {[top MPT] + 0.13}]
-pin vbn metal2 131.0 $y_vbn
+pin vbn metal2 107.5 $y_vbn
 pin tail_p metal2 12.0 $y_tail_p
 pin tail_n metal2 12.0 $y_tail_n
 pin tail metal2 20.0 $y_tail

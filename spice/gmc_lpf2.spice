@@ -26,14 +26,14 @@ xpre1n n1n pd vref vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad='int((nf+1
 
 * C1 per side, 4 x 1.10 pF MIM plus the node's parasitics: f3db 4.734 MHz at tt with gm_cell and
 * cmfb_amp extracted (signoff run, ac bench); 4.82 MHz on the schematics
-xc1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.68 L=22.68 MF=1
-xc1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.68 L=22.68 MF=1
-xc1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.68 L=22.68 MF=1
-xc1p4 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.68 L=22.68 MF=1
-xc1n1 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.68 L=22.68 MF=1
-xc1n2 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.68 L=22.68 MF=1
-xc1n3 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.68 L=22.68 MF=1
-xc1n4 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.68 L=22.68 MF=1
+xc1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
+xc1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
+xc1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
+xc1p4 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
+xc1n1 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
+xc1n2 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
+xc1n3 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
+xc1n4 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
 
 * second integrator: a Gm (v1 - vout) into C2, with the buffer inside the loop
 xgint vdd vss n1p n1n n2p n2n cmc2_load vbp vbn gm_cell
@@ -41,10 +41,10 @@ xgq vdd vss outn outp n2p n2n cmc2_load vbp vbn gm_cell
 xcm2 vdd vss outp outn vref cmc2_amp vbn vbp pd pdb cmfb_amp
 
 * C2 per side, 2 x 0.95 pF MIM plus parasitics and the buffer input: sets Q to 0.707 with C1
-xc2p1 n2p vss sky130_fd_pr__cap_mim_m3_1 W=21.04 L=21.04 MF=1
-xc2p2 n2p vss sky130_fd_pr__cap_mim_m3_1 W=21.04 L=21.04 MF=1
-xc2n1 n2n vss sky130_fd_pr__cap_mim_m3_1 W=21.04 L=21.04 MF=1
-xc2n2 n2n vss sky130_fd_pr__cap_mim_m3_1 W=21.04 L=21.04 MF=1
+xc2p1 n2p vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
+xc2p2 n2p vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
+xc2n1 n2n vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
+xc2n2 n2n vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
 
 * output buffer
 xbuf vdd vss n2p n2n outp outn vbn pd sf_buffer

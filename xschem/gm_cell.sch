@@ -76,11 +76,11 @@ N 20 0 320 0 {lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l11 lab=tail}
 N 20 0 20 70 {lab=tail}
 N 320 0 320 70 {lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MT1 L=3 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {30/3 at 10 uA. L = 4 loads tail_bias so} 60 150 0 0 0.16 0.16 {}
-T {much that the wake passes 2 us} 60 166 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MT2 L=3 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {30/3 tail unit} 360 150 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MT1 L=2 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {30/2 at 10 uA. At L = 3 the CM loops rang} 60 150 0 0 0.16 0.16 {}
+T {on a wake, 2.2 us at ss_cold extracted} 60 166 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MT2 L=2 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {30/2 tail unit} 360 150 0 0 0.16 0.16 {}
 C {lab_pin.sym} -20 100 0 0 {name=l12 lab=tail_bias}
 C {lab_pin.sym} 280 100 0 0 {name=l13 lab=tail_bias}
 C {lab_pin.sym} 20 100 0 1 {name=l15 lab=vss}
@@ -141,10 +141,10 @@ N 1220 0 1520 0 {lab=tail}
 C {lab_pin.sym} 1520 0 0 1 {name=l32 lab=tail}
 N 1220 0 1220 70 {lab=tail}
 N 1520 0 1520 70 {lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MT3 L=3 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {30/3 tail unit} 1260 150 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MT4 L=3 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {30/3 tail unit} 1560 150 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MT3 L=2 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {30/2 tail unit} 1260 150 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MT4 L=2 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {30/2 tail unit} 1560 150 0 0 0.16 0.16 {}
 C {lab_pin.sym} 1180 100 0 0 {name=l33 lab=tail_bias}
 C {lab_pin.sym} 1480 100 0 0 {name=l34 lab=tail_bias}
 C {lab_pin.sym} 1220 100 0 1 {name=l36 lab=vss}
@@ -165,8 +165,8 @@ N 2220 40 2220 70 {lab=tail_bias}
 N 2180 100 2180 40 {lab=tail_bias}
 N 2180 40 2220 40 {lab=tail_bias}
 C {lab_pin.sym} 2180 40 0 0 {name=l41 lab=tail_bias}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=MTB L=3 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {30/3 diode: one tail unit,} 2240 150 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=MTB L=2 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {30/2 diode: one tail unit,} 2240 150 0 0 0.16 0.16 {}
 T {so the four units sink 40 uA} 2240 166 0 0 0.16 0.16 {}
 C {lab_pin.sym} 2220 100 0 1 {name=l42 lab=vss}
 N 2220 130 2220 800 {lab=vss}
