@@ -1145,3 +1145,103 @@ while the CM loops settle. The other rows held (cutoff 3.579 to 6.310 MHz, HD3 -
 PD current 0.63 uA at ff_hot, from the ac, hd3 and pd benches run the same way). Wake-up time is the macro's main figure, and the excursion stays
 within the supply, so the committed netlist leaves node 2 unparked. The excursion is stated in the
 datasheet and stands in signoff/pending as an open finding.
+
+Third cut: wake sequence, CM loops and a quieter transconductor
+===============================================================
+
+The notes below belong to the third cut. Unless a note says otherwise, its figures come from
+``signoff sim signoff/gmc_lpf2.toml BENCH --corner CORNER`` with gm_cell and cmfb_amp extracted and
+cgm_bias and sf_buffer on their schematics, on trial netlists that were not kept.
+
+CM amplifier: zero network on the NMOS mirror
+---------------------------------------------
+
+Our first cure of the right-half-plane pole moved the zero network into the NMOS mirror of
+cmfb_amp (MNBY's gate on its own node gn, RZ to the mirror input xm, CZ from gn to cmc). The rise
+left the opened loops, but the node-1 loop kept only 46.6 degrees at 0.86 MHz and 31.6 degrees of
+least distance from 180 degrees (cmfb_loop, tt, schematic), because the lag-lead step was too large
+against the node integrator. Worse, the wake broke. In PD, CZ held about 1.8 V with gn near vss and
+cmc at vdd. On the wake cmc fell 0.43 V and pulled gn to -0.28 V, which switched MNBY off, and the
+common modes latched (node 1 low starves gm_int's tail, node 2 and the outputs rise, gm_fb pulls node
+1 lower): 2.64 us at tt and 4.33 us at ss_cold (wake bench, schematic). We moved the network to the
+PMOS side, returned to a local diode vbq, where both ends of CZ sit at vdd in PD. That gave wakes
+of 0.45 to 0.95 us.
+
+CM amplifier: mirror halves of unequal width
+--------------------------------------------
+
+Splitting MNBY into two 4/2 halves against an unsplit 8/2 MNBX gave the amplifier -17 mV of offset
+against -3 mV unsplit (cmfb_amp_dc, tt, schematic). The two widths fall in different bins of the
+kit's model. Both sides are now split into 4/2 halves, which gives 1.6 mV.
+
+CM amplifier: DC gain against the least phase distance
+-------------------------------------------------------
+
+Without the integrating stage the amplifier's DC gain is set by MPYB, the cmc-driven source beside
+MPY. A wider MPYB gives less gain and more margin at low frequency (cmfb_loop, tt, schematic): at
+2 um a DC gain of 5.0 and 39.6 degrees of least distance, at 4 um 2.57 and 46.3 degrees, at 6 um 1.69
+and 50.8 degrees. We kept 5/2 and doubled the sense tails, then trimmed them to 2.5/1, which gives a
+DC gain of 3.2 and the node-1 loop 48 to 59 degrees of least distance over the five corners.
+
+CM amplifier: folding sources squeezed at ff_hot_highrc
+-------------------------------------------------------
+
+With MPX carrying 10 uA (vbq diode MQ 7.5/2), MPX kept only 7.3 mV over Vdsat at ff_hot_highrc
+(cmfb_headroom, schematic). MQ at 10/2 cut MPX to 7.5 uA and restored 46.7 mV, but the output loop
+at ff_hot then fell to 55.95 degrees with the cell extracted. Sense tails of 2.5/1 (15% less
+transconductance) brought it back to 58.7 degrees.
+
+Slow recovery after a large CM kick
+-----------------------------------
+
+In the cm_kick bench the large node-1 kick (about 340 mV) is always the slowest. After the
+saturated amplifier releases, the node undershoots about 58 mV and recovers with the RZ CZ time
+constant. With RZ at 180 kohm it took 1.76 us at tt (schematic). RZ at 90 kohm gave 1.09 to 1.41 us
+at a cost of 4 degrees of output loop margin at ff_hot, and RZ at 135 kohm 1.45 us at tt. CZ at 24 x
+24 um with RZ at 90 kohm gave 0.92 to 1.04 us at the slow corners but only 57.3 degrees on the output
+loop at ff_hot on the schematic. A wider MPYB did not change the tail.
+
+Shared tail: too little current for HD3 at ss_cold
+--------------------------------------------------
+
+The shared tail removes the tails' differential noise, but a shared-tail pair's linear range is
+about I Rs + I/gm, and I Rs is smallest at ss_cold while the tail's headroom is tightest at ff_hot,
+where I Rs is largest. At 15 uA a side HD3 read -44.96 dBc at ss_cold (schematic). At 20 uA a side
+with a 2 x 30/1 lvt pair, whose lower Vgs buys back the drop, HD3 is -51.0 dBc at ss_cold with gm_cell
+extracted, and the tail keeps 97.7 mV over Vdsat at ff_hot (hd3_headroom, schematic).
+
+Longer tails slow the wake
+--------------------------
+
+Tails at L = 4 raise the tail's common-mode output resistance a little (160 kohm against 141 at tt,
+gm_cell_dc, schematic) but the wake took 2.4 to 3.0 us at tt and 2.96 us at ss_cold (schematic). L = 3
+passed on the schematic but took 2.22 us at ss_cold with gm_cell extracted, where the output CM
+wandered by about 10 mV at about 0.8 MHz for over 1 us, right at the wake measure's band. Tails at
+30/2 bring it to 1.03 us. Lengthening the split tails of the old cell had the same effect (0.81 to
+1.63 us at tt), so the tail length itself costs the wake, most likely through a later tail start and
+less damped CM loops. We did not prove this further.
+
+Node-1 loop positive at DC with the output loop opened
+------------------------------------------------------
+
+With the output loop opened, the first integrator's common mode still feeds itself back
+positively (cm_loop_trace, schematic: 178.3 degrees at DC at tt and 178.0 at ss_cold on the new
+amplifier). Node 1 up makes gm_int's tail draw more from node 2, the output falls, and gm_fb's tail
+draws less from node 1. Through gm_q's own tail node 2's CM resistance is about the tail's
+resistance over the buffer gain, so node 1 sees a negative conductance of about one tail's CM
+transconductance, some 7 uS against the 0.2 uS of its cascoded loads. The attempts:
+
+- Tails at L = 4 and L = 8 at the same current density (scratch gm_cell, split tails): the DC phase
+  stayed at 166 to 176 degrees, because the pair cascodes the tail and the node's CM resistance
+  rises with it.
+- The shared tail at L = 3 and L = 4: 155 and 160 kohm against 141 kohm at tt, far short of the 35
+  times needed, and the wake failed (note above).
+- A cascode on each tail group (40/0.5, gate on an ideal 0.75 V source in a scratch gm_cell): the
+  DC phase fell to 8.4 degrees, with no rise and 65 degrees at 1.6 MHz. It does not fit in the
+  cell's headroom. The shared tail sits about I Rs under the pair sources, 0.25 V at ss_cold, where
+  a cascode and its unit would need about 0.3 V, and the cascode also moved cmc to 1.25 V and node 1
+  to 925 mV.
+
+The closed loops have no 180-degree crossing with gain above one at any corner (cmfb_loop n180_int
+and n180_out), and the large CM kicks settle, but the node-1 loop alone is not stable without the
+output loop. It stands in signoff/pending.
