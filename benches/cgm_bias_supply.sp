@@ -1,5 +1,6 @@
 * cgm_bias reference current against supply, 1.62 to 1.98 V
 
+* The timer runs from sup directly, so vmeas reads the reference alone.
 * The cell wakes from PD at 1.62 V, then the supply steps to 1.98 V. Both levels are read from the
 * same transient, so the figures come from a cell that started itself and not from a guided
 * operating point.
@@ -7,7 +8,7 @@ vsup sup 0 pwl(0 1.62 5u 1.62 6u 1.98)
 vmeas sup vddb 0
 vss vss 0 0
 vpd pd 0 pwl(0 1.62 0.5u 1.62 0.501u 0)
-xbias vddb vss pd pdb vbn vbp cgm_bias
+xbias vddb vss pd pdb vbn vbp rdy rdyb sup cgm_bias
 
 * one unit of each output as the filter loads it: a tail at its source level, a load at its drain level
 vtail tail 0 0.35

@@ -7,7 +7,7 @@ vss vss 0 0
 vpd pd 0 0
 
 * bias and vref as the filter makes them
-xbias vdd vss pd pdb vbn vbp cgm_bias
+xbias vdd vss pd pdb vbn vbp rdy rdyb vdd cgm_bias
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}
 xrcmp inp vref vss sky130_fd_pr__res_high_po_0p69 W=0.69 L=200

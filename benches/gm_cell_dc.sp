@@ -6,7 +6,7 @@ vcell vdd_cell 0 {vdd}
 vss vss 0 0
 vpd pd 0 0
 
-xbias vdd vss pd pdb vbn vbp cgm_bias
+xbias vdd vss pd pdb vbn vbp rdy rdyb vdd cgm_bias
 
 * differential input ramp around the common mode, slow enough to be static
 vdiff diff 0 pwl(0 -0.3 3u -0.3 23u 0.3)

@@ -8,7 +8,7 @@ vpd pd 0 0
 
 * the buffer gets its vbn from the bias cell, each on its own supply source
 vbias vdd vddb 0
-xbias vddb vss pd pdb vbn vbp cgm_bias
+xbias vddb vss pd pdb vbn vbp rdy rdyb vdd cgm_bias
 .nodeset v(xbias.loop_p)={vdd-0.75} v(xbias.loop_n)=0.63 v(xbias.pcas)={vdd-0.95} v(xbias.ncas)=0.85
 + v(vbn)=0.69 v(vbp)={vdd-0.67}
 
@@ -20,7 +20,7 @@ einn sn cm d 0 -0.5
 rsp sp inp 500
 rsn sn inn 500
 vbuf vdd vddbuf 0
-xbuf vddbuf vss inp inn outp outn vbn pd sf_buffer
+xbuf vddbuf vss inp inn outp outn vbn pd cm rdy rdyb sf_buffer
 clp outp 0 1p
 cln outn 0 1p
 

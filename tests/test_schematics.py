@@ -6,10 +6,10 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 PORTS = {
-    "cgm_bias": "vdd vss pd pdb vbn vbp",
+    "cgm_bias": "vdd vss pd pdb vbn vbp rdy rdyb vdd_timer",
     "gm_cell": "vdd vss inp inn outp outn cmc vbp vbn",
     "cmfb_amp": "vdd vss senp senn vref cmc vbn vbp pd pdb",
-    "sf_buffer": "vdd vss inp inn outp outn vbn pd",
+    "sf_buffer": "vdd vss inp inn outp outn vbn pd vref rdy rdyb",
 }
 
 

@@ -349,3 +349,166 @@ N 3700 430 3700 500 {}
 C {capa.sym} 3800 400 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 3800 370 0 0 {name=l36 lab=ncas}
 N 3800 430 3800 500 {}
+T {ready timer: rdy = ramp past threshold and not pd} 3940 -520 0 0 0.3 0.3 {}
+C {iopin.sym} 3900 -420 0 1 {name=p7 lab=vdd_timer}
+C {opin.sym} 5600 200 0 0 {name=p8 lab=rdy}
+N 5540 200 5600 200 {}
+C {lab_pin.sym} 5540 200 0 0 {name=l37 lab=rdy}
+C {opin.sym} 5600 280 0 0 {name=p9 lab=rdyb}
+N 5540 280 5600 280 {}
+C {lab_pin.sym} 5540 280 0 0 {name=l38 lab=rdyb}
+N 3900 -420 3960 -420 {}
+C {lab_pin.sym} 3960 -420 0 1 {name=l39 lab=vdd_timer}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -300 0 0 {name=M_chg L=3 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10/3 on vbp: a third of a unit, so a weak
+reference charges C_rdy late} 4060 -350 0 0 0.2 0.2 {}
+N 4020 -330 4020 -360 {}
+C {lab_pin.sym} 4020 -360 0 1 {name=l40 lab=vdd_timer}
+N 3980 -300 3940 -300 {}
+C {lab_pin.sym} 3940 -300 0 0 {name=l41 lab=vbp}
+N 4020 -300 4060 -300 {}
+C {lab_pin.sym} 4060 -300 0 1 {name=l42 lab=vdd_timer}
+N 4020 -270 4020 -200 {}
+N 4020 -200 4020 -130 {}
+N 4020 -200 4220 -200 {}
+N 4220 -200 4220 -130 {}
+C {lab_wire.sym} 4120 -200 0 0 {name=l43 lab=ramp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4020 -100 0 0 {name=C_rdy W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {20/20 MIM, about 0.85 pF:
+rdy comes C V / I after sense} 3860 -40 0 0 0.2 0.2 {}
+N 4020 -70 4020 -40 {}
+C {lab_pin.sym} 4020 -40 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -100 0 0 {name=M_rst L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1/0.15: empties C_rdy in a few ns
+on any pd pulse} 4240 -40 0 0 0.2 0.2 {}
+N 4180 -100 4140 -100 {}
+C {lab_pin.sym} 4140 -100 0 0 {name=l45 lab=rst}
+N 4220 -70 4220 -40 {}
+C {lab_pin.sym} 4220 -40 0 0 {name=l46 lab=vss}
+N 4220 -100 4260 -100 {}
+C {lab_pin.sym} 4260 -100 0 1 {name=l47 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -300 0 0 {name=M_nand_p1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 -300 0 0 {name=M_nand_p2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -100 0 0 {name=M_nand_n1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 60 0 0 {name=M_nand_n2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {rst = NAND(sense, pdb): C_rdy held empty
+in PD and until the detector fires} 4340 160 0 0 0.2 0.2 {}
+N 4420 -330 4420 -360 {}
+C {lab_pin.sym} 4420 -360 0 1 {name=l48 lab=vdd_timer}
+N 4420 -300 4440 -300 {}
+N 4440 -300 4440 -360 {}
+N 4420 -360 4440 -360 {}
+N 4440 -360 4580 -360 {}
+N 4580 -360 4580 -330 {}
+N 4580 -300 4600 -300 {}
+N 4600 -300 4600 -360 {}
+N 4580 -360 4600 -360 {}
+N 4380 -300 4360 -300 {}
+C {lab_pin.sym} 4360 -300 0 0 {name=l49 lab=sense}
+N 4540 -300 4520 -300 {}
+C {lab_pin.sym} 4520 -300 0 0 {name=l50 lab=pdb}
+N 4420 -270 4420 -200 {}
+N 4420 -200 4420 -130 {}
+N 4420 -200 4580 -200 {}
+N 4580 -200 4580 -270 {}
+C {lab_wire.sym} 4500 -200 0 0 {name=l51 lab=rst}
+N 4380 -100 4360 -100 {}
+C {lab_pin.sym} 4360 -100 0 0 {name=l52 lab=sense}
+N 4420 -70 4420 30 {}
+C {lab_wire.sym} 4420 -20 0 0 {name=l53 lab=nand_mid}
+N 4380 60 4360 60 {}
+C {lab_pin.sym} 4360 60 0 0 {name=l54 lab=pdb}
+N 4420 90 4420 120 {}
+C {lab_pin.sym} 4420 120 0 0 {name=l55 lab=vss}
+N 4420 -100 4460 -100 {}
+N 4420 60 4460 60 {}
+N 4460 -100 4460 60 {}
+N 4460 60 4460 120 {}
+N 4460 120 4420 120 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -300 0 0 {name=M_thr_p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -100 0 0 {name=M_thr_n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {threshold inverter on the ramp} 4740 0 0 0 0.2 0.2 {}
+N 4820 -330 4820 -360 {}
+C {lab_pin.sym} 4820 -360 0 1 {name=l56 lab=vdd_timer}
+N 4820 -300 4840 -300 {}
+N 4840 -300 4840 -360 {}
+N 4840 -360 4820 -360 {}
+N 4780 -300 4740 -300 {}
+N 4740 -300 4740 -200 {}
+N 4740 -200 4740 -100 {}
+N 4740 -100 4780 -100 {}
+N 4740 -200 4700 -200 {}
+C {lab_pin.sym} 4700 -200 0 0 {name=l57 lab=ramp}
+N 4820 -270 4820 -130 {}
+C {lab_wire.sym} 4820 -200 0 0 {name=l58 lab=ramp_b}
+N 4820 -70 4820 -40 {}
+C {lab_pin.sym} 4820 -40 0 0 {name=l59 lab=vss}
+N 4820 -100 4860 -100 {}
+N 4860 -100 4860 -40 {}
+N 4860 -40 4820 -40 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 -300 0 0 {name=M_rdy_p1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 -180 0 0 {name=M_rdy_p2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -40 0 0 {name=M_rdy_n1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5160 -40 0 0 {name=M_rdy_n2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {rdy = NOR(ramp_b, pd): falls with pd
+itself, not with the timer} 4940 60 0 0 0.2 0.2 {}
+N 5020 -330 5020 -360 {}
+C {lab_pin.sym} 5020 -360 0 1 {name=l60 lab=vdd_timer}
+N 5020 -300 5040 -300 {}
+N 5040 -300 5040 -360 {}
+N 5040 -360 5020 -360 {}
+N 4980 -300 4960 -300 {}
+C {lab_pin.sym} 4960 -300 0 0 {name=l61 lab=ramp_b}
+N 5020 -270 5020 -210 {}
+C {lab_wire.sym} 5020 -240 0 0 {name=l62 lab=rdy_mid}
+N 5020 -180 5060 -180 {}
+C {lab_pin.sym} 5060 -180 0 1 {name=l63 lab=vdd_timer}
+N 4980 -180 4960 -180 {}
+C {lab_pin.sym} 4960 -180 0 0 {name=l64 lab=pd}
+N 5020 -150 5020 -100 {}
+N 5020 -100 5020 -70 {}
+N 5020 -100 5180 -100 {}
+N 5180 -100 5180 -70 {}
+C {lab_wire.sym} 5100 -100 0 0 {name=l65 lab=rdy}
+N 4980 -40 4960 -40 {}
+C {lab_pin.sym} 4960 -40 0 0 {name=l66 lab=ramp_b}
+N 5140 -40 5120 -40 {}
+C {lab_pin.sym} 5120 -40 0 0 {name=l67 lab=pd}
+N 5020 -10 5020 20 {}
+C {lab_pin.sym} 5020 20 0 0 {name=l68 lab=vss}
+N 5180 -10 5180 20 {}
+C {lab_pin.sym} 5180 20 0 0 {name=l69 lab=vss}
+N 5020 -40 5040 -40 {}
+N 5040 -40 5040 20 {}
+N 5040 20 5020 20 {}
+N 5180 -40 5200 -40 {}
+N 5200 -40 5200 20 {}
+N 5200 20 5180 20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -300 0 0 {name=M_rdyb_p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -100 0 0 {name=M_rdyb_n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {rdyb for the hold gates} 5340 0 0 0 0.2 0.2 {}
+N 5420 -330 5420 -360 {}
+C {lab_pin.sym} 5420 -360 0 1 {name=l70 lab=vdd_timer}
+N 5420 -300 5440 -300 {}
+N 5440 -300 5440 -360 {}
+N 5440 -360 5420 -360 {}
+N 5380 -300 5340 -300 {}
+N 5340 -300 5340 -200 {}
+N 5340 -200 5340 -100 {}
+N 5340 -100 5380 -100 {}
+N 5340 -200 5300 -200 {}
+C {lab_pin.sym} 5300 -200 0 0 {name=l71 lab=rdy}
+N 5420 -270 5420 -130 {}
+C {lab_wire.sym} 5420 -200 0 0 {name=l72 lab=rdyb}
+N 5420 -70 5420 -40 {}
+C {lab_pin.sym} 5420 -40 0 0 {name=l73 lab=vss}
+N 5420 -100 5460 -100 {}
+N 5460 -100 5460 -40 {}
+N 5460 -40 5420 -40 {}
+C {capa.sym} 3900 400 0 0 {name=CW8 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3900 370 0 0 {name=l74 lab=rdy}
+N 3900 430 3900 500 {}
+C {capa.sym} 4000 400 0 0 {name=CW9 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 4000 370 0 0 {name=l75 lab=rdyb}
+N 4000 430 4000 500 {}
+N 3800 500 4000 500 {}

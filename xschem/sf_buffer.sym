@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -70 60 -70 {}
-L 4 -60 70 60 70 {}
-L 4 -60 -70 -60 70 {}
-L 4 60 -70 60 70 {}
+L 4 -60 130 60 130 {}
+L 4 -60 -70 -60 130 {}
+L 4 60 -70 60 130 {}
 B 5 -82.5 -52.5 -77.5 -47.5 {name=vdd dir=inout}
 L 4 -80 -50 -60 -50 {}
 T {vdd} -55 -56 0 0 0.15 0.15 {}
@@ -35,5 +35,14 @@ T {vbn} -55 24 0 0 0.15 0.15 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=pd dir=in}
 L 4 -80 50 -60 50 {}
 T {pd} -55 44 0 0 0.15 0.15 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=vref dir=in}
+L 4 -80 70 -60 70 {}
+T {vref} -55 64 0 0 0.15 0.15 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=rdy dir=in}
+L 4 -80 90 -60 90 {}
+T {rdy} -55 84 0 0 0.15 0.15 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=rdyb dir=in}
+L 4 -80 110 -60 110 {}
+T {rdyb} -55 104 0 0 0.15 0.15 {}
 T {@symname} -40 -90 0 0 0.2 0.2 {}
-T {@name} -40 75 0 0 0.2 0.2 {}
+T {@name} -40 135 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vmeas vdd vddb 0
 vss vss 0 0
 vpd pd 0 0
-xbias vddb vss pd pdb vbn vbp cgm_bias
+xbias vddb vss pd pdb vbn vbp rdy rdyb vdd cgm_bias
 .nodeset v(xbias.loop_p)={vdd-0.75} v(xbias.loop_n)=0.63 v(xbias.pcas)={vdd-0.95} v(xbias.ncas)=0.85
 + v(vbn)=0.69 v(vbp)={vdd-0.67}
 
