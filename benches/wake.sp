@@ -28,9 +28,9 @@ crn routn 0 1p
 .options reltol=1e-4
 
 .control
-save pd outp outn routp routn sp sn
+save pd outp outn routp routn sp sn xwake.xcore.rdy xwake.xcore.n1p xwake.xcore.n1n xwake.xcore.n2p xwake.xcore.n2n
 tran 1n 7u 0 2n
-linearize pd outp outn routp routn sp sn
+linearize pd outp outn routp routn sp sn xwake.xcore.rdy xwake.xcore.n1p xwake.xcore.n1n xwake.xcore.n2p xwake.xcore.n2n
 let vd_wake = v(outp) - v(outn)
 let vd_ref = v(routp) - v(routn)
 let cm_wake = (v(outp) + v(outn)) / 2
@@ -39,6 +39,9 @@ let vsource = v(sp) - v(sn)
 set wr_singlescale
 set wr_vecnames
 let pd = v(pd)
-wrdata wake.txt pd vd_wake vd_ref cm_wake cm_ref vsource
+let rdy = v(xwake.xcore.rdy)
+let n1cm = (v(xwake.xcore.n1p) + v(xwake.xcore.n1n)) / 2
+let n2cm = (v(xwake.xcore.n2p) + v(xwake.xcore.n2n)) / 2
+wrdata wake.txt pd vd_wake vd_ref cm_wake cm_ref vsource rdy n1cm n2cm
 .endc
 .end

@@ -9,8 +9,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from measure import (MeasureError, falling_edge, harmonics, hd3_dbc, last_time_outside,  # noqa: E402
-                     read_wrdata, wake_time, window_mean_peak)
+from measure import (MeasureError, crossings, duty_wakes, falling_edge, harmonics, hd3_dbc,  # noqa: E402
+                     last_time_outside, read_wrdata, rising_edge, wake_time, window_mean_peak)
 
 F0 = 1e6
 STEP = 0.5e-9
@@ -191,6 +191,69 @@ def test_wake_still_out_of_band_at_the_end_fails():
 
 # reader
 
+def test_crossings_of_a_square_wave():
+    time = np.arange(0, 10e-6, STEP)
+    square = np.where((time % 4e-6) < 2e-6, 1.0, 0.0)
+    rising, falling = crossings(time, square, 0.5)
+    assert rising == pytest.approx([4e-6, 8e-6], abs=STEP)
+    assert falling == pytest.approx([2e-6, 6e-6], abs=STEP)
+
+
+def test_rising_edge_after_a_given_time():
+    time = np.arange(0, 10e-6, STEP)
+    ramp = np.where((time % 4e-6) < 2e-6, 0.0, 1.8)
+    assert rising_edge(time, ramp, 0.9, 3e-6) == pytest.approx(6e-6, abs=STEP)
+    with pytest.raises(MeasureError):
+        rising_edge(time, ramp, 0.9, 9e-6)
+
+
+# duty-cycled wakes
+
+def duty_record(settles, cm_peaks, awake=6.5e-6, sleep=0.5e-6):
+    """PD high for `sleep` before each wake; wake k settles its gain after settles[k] and carries a
+    common-mode bump of cm_peaks[k] above 0.9 V for the first 50 ns."""
+    stop = len(settles) * (sleep + awake)
+    time = np.arange(0, stop, STEP)
+    pd = np.zeros_like(time)
+    source = tone(time, 0.1)
+    reference = tone(time, 0.098)
+    wake = reference.copy()
+    cm_ref = np.full_like(time, 0.9)
+    cm_wake = cm_ref.copy()
+    for index, (settle, peak) in enumerate(zip(settles, cm_peaks)):
+        start = index * (sleep + awake)
+        fall = start + sleep
+        pd[(time >= start) & (time < fall)] = 1.8
+        wake[(time >= fall) & (time < fall + settle)] *= 0.5
+        cm_wake[(time >= fall) & (time < fall + 50e-9)] = peak
+    return time, pd, wake, reference, cm_wake, cm_ref, source
+
+
+def test_duty_wakes_read_each_wake():
+    wakes = duty_wakes(*duty_record([0.8e-6, 1.3e-6], [1.0, 1.1]), F0)
+    assert [fall for fall, _, _ in wakes] == pytest.approx([0.5e-6, 7.5e-6], abs=STEP)
+    assert [settle for _, settle, _ in wakes] == pytest.approx([0.8e-6, 1.3e-6], abs=2 * STEP)
+    assert [peak for _, _, peak in wakes] == pytest.approx([1.0, 1.1])
+
+
+def test_duty_worst_is_the_larger_in_either_order():
+    for settles, peaks in (([0.6e-6, 1.4e-6], [1.15, 0.95]), ([1.4e-6, 0.6e-6], [0.95, 1.15])):
+        wakes = duty_wakes(*duty_record(settles, peaks), F0)
+        assert max(settle for _, settle, _ in wakes) == pytest.approx(1.4e-6, abs=2 * STEP)
+        assert max(peak for _, _, peak in wakes) == pytest.approx(1.15)
+
+
+def test_duty_without_a_wake_fails():
+    time, pd, wake, reference, cm_wake, cm_ref, source = duty_record([0.8e-6], [1.0])
+    with pytest.raises(MeasureError):
+        duty_wakes(time, np.full_like(time, 1.8), wake, reference, cm_wake, cm_ref, source, F0)
+
+
+def test_duty_with_a_short_awake_stretch_fails():
+    with pytest.raises(MeasureError):
+        duty_wakes(*duty_record([0.8e-6, 0.8e-6], [1.0, 1.0], awake=4e-6), F0)
+
+
 def test_reader_reads_named_columns(tmp_path):
     path = tmp_path / "rec.txt"
     write_wrdata(path, {"time": np.arange(4.0), "a": np.arange(4.0) * 2})
@@ -284,3 +347,44 @@ def test_post_startup_of_a_dead_reference_fails_both_rows(tmp_path):
 def test_post_startup_refuses_a_dead_live_value(tmp_path):
     startup_record(tmp_path, 1e-9, 0.0, 1e-9)
     assert run_post("startup", tmp_path).returncode != 0
+
+
+def test_post_wake_reads_the_peak_and_the_levels_at_rdy(tmp_path):
+    time, pd, wake, reference, cm_wake, cm_ref, source = wake_record(0.9e-6, 0.2e-6)
+    cm_wake[(time > 1.2e-6) & (time < 1.25e-6)] = 1.1
+    rdy = np.where(time < 1.0e-6, 0.0, 1.8)
+    n1cm = np.where(time < 1.0e-6, 0.85, 0.9)
+    n2cm = np.where(time < 1.0e-6, 0.86, 1.1)
+    write_wrdata(tmp_path / "wake.txt", {"time": time, "pd": pd, "vd_wake": wake, "vd_ref": reference,
+                                         "cm_wake": cm_wake, "cm_ref": cm_ref, "vsource": source, "rdy": rdy,
+                                         "n1cm": n1cm, "n2cm": n2cm})
+    result = run_post("wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
+    assert float(figures["t_wake_us"]) == pytest.approx(0.9, abs=0.002)
+    assert float(figures["cm_peak_v"]) == pytest.approx(1.1)
+    assert float(figures["t_rdy_us"]) == pytest.approx(0.5, abs=0.002)
+    assert float(figures["n2_at_rdy_v"]) == pytest.approx(0.98, abs=0.12)
+
+
+def test_post_wake_without_rdy_fails(tmp_path):
+    time, pd, wake, reference, cm_wake, cm_ref, source = wake_record(0.9e-6, 0.2e-6)
+    write_wrdata(tmp_path / "wake.txt", {"time": time, "pd": pd, "vd_wake": wake, "vd_ref": reference,
+                                         "cm_wake": cm_wake, "cm_ref": cm_ref, "vsource": source})
+    assert run_post("wake", tmp_path).returncode != 0
+
+
+def test_post_duty_prints_each_wake_and_the_worst(tmp_path):
+    time, pd, wake, reference, cm_wake, cm_ref, source = duty_record([0.7e-6, 1.2e-6, 0.9e-6], [1.0, 0.95, 1.05])
+    write_wrdata(tmp_path / "duty.txt", {"time": time, "pd": pd, "vd_wake": wake, "vd_ref": reference,
+                                         "cm_wake": cm_wake, "cm_ref": cm_ref, "vsource": source})
+    result = run_post("duty", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
+    assert float(figures["t_wake1_us"]) == pytest.approx(1.2, abs=0.002)
+    assert float(figures["t_wake_worst_us"]) == pytest.approx(1.2, abs=0.002)
+    assert float(figures["cm_peak_worst_v"]) == pytest.approx(1.05)
+
+
+def test_post_duty_without_record_fails(tmp_path):
+    assert run_post("duty", tmp_path).returncode != 0

@@ -141,6 +141,27 @@ def falling_edge(time, signal, threshold):
     return t0 + (t1 - t0) * (signal[k] - threshold) / (signal[k] - signal[k + 1])
 
 
+def crossings(time, signal, threshold):
+    """Times of every rising and every falling crossing of `threshold`, as two arrays."""
+    time, signal = _record(time, signal, 2)
+    above = signal > threshold
+    changes = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[changes], time[changes + 1]
+    s0, s1 = signal[changes], signal[changes + 1]
+    at = t0 + (t1 - t0) * (s0 - threshold) / (s0 - s1)
+    rising = above[changes + 1]
+    return at[rising], at[~rising]
+
+
+def rising_edge(time, signal, threshold, after):
+    """Time of the first rising crossing of `threshold` at or after `after`."""
+    rising, _ = crossings(time, signal, threshold)
+    rising = rising[rising >= after]
+    if rising.size == 0:
+        raise MeasureError(f"no rising edge after {after:.3e} s")
+    return float(rising[0])
+
+
 def wake_time(time, pd, vd_wake, vd_ref, cm_wake, cm_ref, vd_source, frequency,
               gain_band=0.056, cm_band=0.010, least_run=6e-6, tail=1e-6):
     """Wake-up time after PD falls, against a reference run held awake with the same input.
@@ -170,3 +191,31 @@ def wake_time(time, pd, vd_wake, vd_ref, cm_wake, cm_ref, vd_source, frequency,
 
     return max(last_time_outside(time, difference, band, fall),
                last_time_outside(time, common, cm_band, fall))
+
+
+def duty_wakes(time, pd, vd_wake, vd_ref, cm_wake, cm_ref, vd_source, frequency):
+    """Every wake of a record in which PD toggles, each judged by `wake_time`.
+
+    A wake runs from the PD rise before it (or the start of the record) to the next PD rise (or the
+    end), so each one must last `wake_time`'s least run. Returns one (fall, wake time, peak output
+    common mode after the fall) for each falling edge of PD, in time order.
+    """
+    time = np.asarray(time, dtype=float)
+    pd = np.asarray(pd, dtype=float)
+    cm_wake = np.asarray(cm_wake, dtype=float)
+    rises, falls = crossings(time, pd, 0.5 * (np.max(pd) + np.min(pd)))
+    if falls.size == 0:
+        raise MeasureError("PD never falls")
+
+    wakes = []
+    for fall in falls:
+        before = rises[rises < fall]
+        after = rises[rises > fall]
+        start = before[-1] if before.size else time[0]
+        end = after[0] if after.size else time[-1]
+        keep = (time >= start) & (time <= end)
+        settle = wake_time(time[keep], pd[keep], np.asarray(vd_wake)[keep], np.asarray(vd_ref)[keep],
+                           cm_wake[keep], np.asarray(cm_ref)[keep], np.asarray(vd_source)[keep], frequency)
+        peak = float(np.max(cm_wake[keep & (time >= fall)]))
+        wakes.append((float(fall), settle, peak))
+    return wakes

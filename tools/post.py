@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the records that the hd3, wake and startup decks write into $SIGNOFF_DIR."""
+"""Figures from the records that the hd3, wake, duty and startup decks write into $SIGNOFF_DIR."""
 
 import argparse
 import math
@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, falling_edge, harmonics, hd3_dbc, last_time_outside, read_wrdata,  # noqa: E402
-                     wake_time, window_mean_peak)
+from measure import (MeasureError, duty_wakes, falling_edge, harmonics, hd3_dbc, last_time_outside,  # noqa: E402
+                     read_wrdata, rising_edge, wake_time, window_mean_peak)
 
 TONE_HZ = 1e6
 
@@ -28,11 +28,33 @@ def post_hd3(folder, periods):
 
 
 def post_wake(folder):
-    names = ["time", "pd", "vd_wake", "vd_ref", "cm_wake", "cm_ref", "vsource"]
+    names = ["time", "pd", "vd_wake", "vd_ref", "cm_wake", "cm_ref", "vsource", "rdy", "n1cm", "n2cm"]
     data = read_wrdata(os.path.join(folder, "wake.txt"), names)
-    t_wake = wake_time(data["time"], data["pd"], data["vd_wake"], data["vd_ref"], data["cm_wake"],
+    time = data["time"]
+    t_wake = wake_time(time, data["pd"], data["vd_wake"], data["vd_ref"], data["cm_wake"],
                        data["cm_ref"], data["vsource"], TONE_HZ)
     print(f"t_wake_us = {t_wake * 1e6:.4f}")
+
+    fall = falling_edge(time, data["pd"], 0.5 * (np.max(data["pd"]) + np.min(data["pd"])))
+    print(f"cm_peak_v = {np.max(data['cm_wake'][time >= fall]):.4f}")
+
+    # node levels at the moment the holds open
+    ready = rising_edge(time, data["rdy"], 0.5 * np.max(data["rdy"]), fall)
+    print(f"t_rdy_us = {(ready - fall) * 1e6:.4f}")
+    for name, column in (("n1_at_rdy_v", "n1cm"), ("n2_at_rdy_v", "n2cm"), ("out_at_rdy_v", "cm_wake")):
+        print(f"{name} = {np.interp(ready, time, data[column]):.4f}")
+
+
+def post_duty(folder):
+    names = ["time", "pd", "vd_wake", "vd_ref", "cm_wake", "cm_ref", "vsource"]
+    data = read_wrdata(os.path.join(folder, "duty.txt"), names)
+    wakes = duty_wakes(data["time"], data["pd"], data["vd_wake"], data["vd_ref"], data["cm_wake"],
+                       data["cm_ref"], data["vsource"], TONE_HZ)
+    for index, (fall, settle, peak) in enumerate(wakes):
+        print(f"t_wake{index}_us = {settle * 1e6:.4f}")
+        print(f"cm_peak{index}_v = {peak:.4f}")
+    print(f"t_wake_worst_us = {max(settle for _, settle, _ in wakes) * 1e6:.4f}")
+    print(f"cm_peak_worst_v = {max(peak for _, _, peak in wakes):.4f}")
 
 
 def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6, peak_window=10e-9):
@@ -73,7 +95,7 @@ def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6, peak_
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["hd3", "wake", "startup"])
+    parser.add_argument("bench", choices=["hd3", "wake", "duty", "startup"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--periods", type=int, default=8)
     parser.add_argument("--ramp-end", type=float, default=20e-6)
@@ -84,6 +106,8 @@ def main(argv=None):
             post_hd3(args.dir, args.periods)
         elif args.bench == "wake":
             post_wake(args.dir)
+        elif args.bench == "duty":
+            post_duty(args.dir)
         else:
             post_startup(args.dir, args.ramp_end, args.ramp_wait)
     except MeasureError as error:
