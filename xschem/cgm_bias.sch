@@ -373,8 +373,8 @@ N 4020 -200 4020 -130 {}
 N 4020 -200 4220 -200 {}
 N 4220 -200 4220 -130 {}
 C {lab_wire.sym} 4120 -200 0 0 {name=l43 lab=ramp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4020 -100 0 0 {name=C_rdy W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {20/20 MIM, about 0.85 pF:
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4020 -100 0 0 {name=C_rdy W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {14/14 MIM, about 0.4 pF:
 rdy comes C V / I after sense} 3860 -40 0 0 0.2 0.2 {}
 N 4020 -70 4020 -40 {}
 C {lab_pin.sym} 4020 -40 0 0 {name=l44 lab=vss}

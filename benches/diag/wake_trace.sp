@@ -1,6 +1,6 @@
-* Wake trace (diagnostic): the output CM, node 2's and node 1's CM, cmc2, cmc1, vref, rdy and the
-* timer ramp through a wake from a long PD and a wake after a 100 ns PD pulse at 6.5 us, with the
-* inputs at 0.9 V and no tone
+* Wake trace (diagnostic): the output CM, both node CMs, cmc2, cmc1, the bias lines, vref, vhold, rdy
+* and the timer ramp through a wake from a long PD and a wake after a 100 ns PD pulse at 6.5 us,
+* with the inputs at 0.9 V and no tone
 .include spice/gmc_lpf2.spice
 
 vdd vdd 0 {vdd}
