@@ -78,7 +78,10 @@ crossings: netlists layout
 
 # Noise estimate, judged by no row, and the transistors' HD3 at a few levels for the dynamic range. The
 # noise runs at three corners, the run on the schematic keeps the device names, and all go side by side.
+# The level run misses the hd3 rows at its upper levels by design, so its exit status is not a failure;
+# the report refuses a level run that left any level without a figure.
 noise: NOISE_CORNERS := tt ss_cold ff_hot
+noise: LEVELS := 0.05,0.1,0.15,0.2,0.25
 noise: netlists layout
 	@rm -rf build/noise; mkdir -p build/noise
 	@pids=""; for corner in $(NOISE_CORNERS); do \
@@ -87,11 +90,12 @@ noise: netlists layout
 	done; \
 	signoff sim $(CONFIG) noise --corner tt --schematic -j 1 --out build/noise/tt-schematic \
 	  > build/noise/tt-schematic.log 2>&1 & pids="$$pids $$!"; \
-	signoff sim $(CONFIG) hd3 --corner tt --at vamp=0.05,0.1,0.15,0.2,0.25 -j 4 --out build/noise/levels \
-	  > build/noise/levels.log 2>&1 & pids="$$pids $$!"; \
-	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	signoff sim $(CONFIG) hd3 --corner tt --at vamp=$(LEVELS) -j 4 --out build/noise/levels \
+	  > build/noise/levels.log 2>&1 & levels=$$!; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; wait $$levels; \
 	cat build/noise/*.log; test $$failed -eq 0 || { echo "noise: a simulation failed"; exit 1; }
-	$(PYTHON) tools/noise_report.py build/noise doc/noise.txt $(NOISE_CORNERS) --commit "commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) tools/noise_report.py build/noise doc/noise.txt $(NOISE_CORNERS) --levels $(LEVELS) \
+	  --commit "commit $$(git rev-parse --short HEAD)"
 
 # Datasheet around the table of the last whole signoff run, with its plots. Name the run's commit and log.
 COMMIT ?= $(shell git rev-parse --short HEAD)

@@ -37,7 +37,7 @@ def test_levels_pair_hd3_and_gain(tmp_path):
     path.write_text("row,where,value,unit,netlist\n"
                     "hd3,tt vamp=0.2,-41.5,dBc,schematic\nhd3,tt vamp=0.05,-69,dBc,schematic\n"
                     "gain,tt vamp=0.05,-0.30,dB,schematic\ngain,tt vamp=0.2,-0.32,dB,schematic\n")
-    hd3, gain = noise_report.levels(path)
+    hd3, gain = noise_report.levels(path, [200, 800])
     assert list(hd3) == [200, 800]
     assert gain[800] == -0.32
 
@@ -46,4 +46,12 @@ def test_levels_without_gain_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nhd3,tt vamp=0.2,-41.5,dBc,schematic\n")
     with pytest.raises(MeasureError):
-        noise_report.levels(path)
+        noise_report.levels(path, [800])
+
+
+def test_levels_with_a_level_missing_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "hd3,tt vamp=0.2,-41.5,dBc,schematic\ngain,tt vamp=0.2,-0.32,dB,schematic\n")
+    with pytest.raises(MeasureError):
+        noise_report.levels(path, [200, 800])

@@ -60,8 +60,11 @@ def density(folder, frequency):
     return float(np.exp(np.interp(np.log(frequency), np.log(data["frequency"]), np.log(data["inoise_spectrum"]))))
 
 
-def levels(path):
-    """Transistor HD3 and gain at tt against the differential level, from the values.csv of the level runs."""
+def levels(path, expected):
+    """Transistor HD3 and gain at tt against the differential level, from the values.csv of the level runs.
+
+    Every expected level (mVpp) must have both figures.
+    """
     hd3, gain = {}, {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
@@ -70,8 +73,8 @@ def levels(path):
                 hd3[mvpp] = float(row["value"])
             elif row["row"] == "gain":
                 gain[mvpp] = float(row["value"])
-    if not hd3 or set(hd3) != set(gain):
-        raise MeasureError(f"{path}: no HD3 and gain pairs")
+    if set(hd3) != set(expected) or set(gain) != set(expected):
+        raise MeasureError(f"{path}: HD3 at {sorted(hd3)} and gain at {sorted(gain)} mVpp, {sorted(expected)} expected")
     return dict(sorted(hd3.items())), gain
 
 
@@ -80,6 +83,7 @@ def main(argv=None):
     parser.add_argument("runs")
     parser.add_argument("output")
     parser.add_argument("corners", nargs="+")
+    parser.add_argument("--levels", required=True, help="source vamp values of the level run, comma separated")
     parser.add_argument("--commit", default="the working tree")
     args = parser.parse_args(argv)
 
@@ -90,7 +94,8 @@ def main(argv=None):
             corners[corner] = (read_sources(os.path.join(folder, "noise_sources.txt"))["onoise_total"],
                                *(density(folder, f) for f in DENSITY_HZ))
         schematic = read_sources(os.path.join(args.runs, "tt-schematic", "spec", "noise", "tt", "noise_sources.txt"))
-        hd3, gain = levels(os.path.join(args.runs, "levels", "spec", "values.csv"))
+        expected = [round(float(vamp) * 4e3) for vamp in args.levels.split(",")]
+        hd3, gain = levels(os.path.join(args.runs, "levels", "spec", "values.csv"), expected)
         crossing = crossing_mvpp(list(hd3), list(hd3.values()))
     except (MeasureError, BenchError, OSError, ValueError, IndexError, KeyError) as error:
         print(f"noise_report: {error}", file=sys.stderr)
