@@ -26,7 +26,9 @@ With pd high every current path is off, both outputs are held at vss, and the tw
 are parked at the input common mode. When pd falls the bias starts while the integrator nodes and
 both outputs are held at the input common mode. Once the reference is live the bias raises its
 ready signal and every hold opens, so the loops start from their working levels. A pd pulse of any
-length takes the ready signal down at once and the sequence starts again.
+length takes the ready signal down at once and the sequence starts again. The node holds come from a
+second divider of the input, so in power-down and until the ready signal rises the inputs see about
+5.7 kohm differential; awake they see the 190 kohm of the common-mode sense divider.
 """
 
 PINS = [

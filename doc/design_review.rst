@@ -194,3 +194,118 @@ extracted core with margin.
      - ac gives no cutoff unless H(0) is within 1 dB of 0 dB. offset gives no figure unless 0.15 to
        0.25 V peak to peak of the tone came through in the same run, and the CM is near 0.9 V.
      - with the start-up injector removed (tt, schematic) both give no figure (design_notes.rst)
+
+Review of the second cut and of the plan beyond the specification
+-----------------------------------------------------------------
+
+The second cut (gm_cell and cmfb_amp drawn, the model, the datasheet) was read as at a tape-out
+review, and so was the plan for the work beyond the specification, and a duty-cycled run of the
+second cut broke the wake row itself (R32). The figures in the last column come from ``signoff run
+signoff/gmc_lpf2.toml`` on the third cut, with gm_cell and cmfb_amp extracted and cgm_bias and
+sf_buffer on their schematics, at the five locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - After PD fell the output common mode ran to 1.59 V at tt and 1.94 V at ff_hot, because node 2
+       floated up in PD and the followers switched on at once.
+     - serious
+     - cgm_bias raises rdy once the reference has delivered its current for a set charge. Until
+       then node 1 and node 2 are held at a stiff divider of the input (vhold), the outputs at vref,
+       and the followers draw nothing.
+     - own rows wake_cm_peak (wake.cm_peak_v at most 1.2 V) and wake_margin (at most 1.5 us), five
+       corners; the wake bench prints the node levels at rdy
+   * - R20
+     - Both opened CM loops had a right-half-plane pole and passed 180 degrees with 21 to 35 dB of
+       gain, because each cmfb_amp's zero network returned current into the shared vbp line.
+     - serious
+     - The zero network returns to a local diode vbq in each amplifier, and MPYB sets a low DC gain,
+       so no loop signal reaches vbp and the integrating stage is gone.
+     - cmfb_loop from 0.01 Hz: n180_int and n180_out print 0, own rows cmfb_pm_min_int and
+       cmfb_pm_min_out (at least 45 degrees); cm_kick bench at the five corners
+   * - R21
+     - Output noise of 276 uV rms at tt, 70% from the split tails; the figure printed as dynamic
+       range was the SNR at 200 mVpp.
+     - serious
+     - One shared tail with the degeneration halves to it, 20 uA a side. The noise report names the
+       SNR at 200 mVpp and gives the dynamic range from the transistors' -40 dBc level.
+     - own rows noise_out (at most 200 uV rms at tt), hd3_design (at most -50 dBc) and idd_design
+       (at most 0.6 mA at tt); ``make noise``
+   * - R22
+     - The tails and the cmc loads of gm_cell were not common-centroid.
+     - serious
+     - Tail row DT1 MT1 MT2 MTB MT3 MT4 DT2 about the diode, cmc load halves interleaved at the
+       centre of the load row.
+     - LVS of ``signoff run signoff/gm_cell.toml``; offset row; doc/gm_cell_layout.png
+   * - R23
+     - The model's wake time equals the transistors' by construction but was shown as a comparison.
+     - minor
+     - The model bench prints tau_fitted_ns, and the README and datasheet call it fitted and say
+       that the model shows no output excursion.
+     - reading
+   * - R24
+     - The datasheet hashed its inputs, cross-checked the report and relabelled the netlists.
+     - serious
+     - doc/datasheet.py formats the run's table and names the run by commit and log, and says once
+       which cells ran extracted.
+     - reading doc/datasheet.rst against the run
+   * - R25
+     - The model bench's record tests went through a reader it never called, a fifth-order flag was
+       unused, and nothing failed on the model's cutoff.
+     - minor
+     - One reader (measure.read_wrdata) for every record, the alpha cases through it, and the bench
+       fails when the model's cutoff is more than 2% from the transistors'.
+     - tests/test_alpha_fit.py, tests/test_model_bench.py; model row
+   * - R26
+     - About 900 lines of Python a chip team would cut (a process pool, a long record, a netlist
+       parser, report cross-checks).
+     - minor
+     - model_records.py keeps HD3 against level and the two-tone sweep, noise_report.py the
+       totals, two densities and the top contributors.
+     - ``make records`` and ``make noise``
+   * - R27
+     - Outputs clamped to vss until rdy would turn off gm_fb and gm_q while their loads run, so the
+       nodes would slew to vdd before rdy.
+     - serious
+     - Three states (PD, hold, awake); during the hold the output amplifier senses node 2 through
+       lvt switches, so cmc2 stays at its working level.
+     - wake bench prints n1_at_rdy_v, n2_at_rdy_v and out_at_rdy_v; wake_cm_peak row
+   * - R28
+     - An RC copy of vbp cannot remove a pole near 30 Hz, and does nothing at DC where the node-1
+       loop is positive with the output loop opened.
+     - serious
+     - Zero network on vbq (R20). The tails' CM resistance could not be raised within the cell's
+       headroom (three recorded attempts in the design notes), so the node-1 loop alone stays
+       positive at DC.
+     - cmfb_loop and cm_kick at five corners; wake_long at both ss corners; the open part stands
+       in signoff/pending
+   * - R29
+     - A shared tail's I Rs drop would leave the tail in triode at ff_hot at the old current.
+     - serious
+     - Sized at ff_hot first at 20 uA a side with a 2 x 30/1 lvt pair.
+     - hd3_headroom at five corners (least tail margin 97.7 mV at ff_hot, schematic); hd3 row
+   * - R30
+     - A bisection keeping the last code above 5 MHz misses by up to one trim step.
+     - serious
+     - Not built yet: the trim comes with the capacitor trim work.
+     - signoff/pending
+   * - R31
+     - No CM-margin or wake check at the trim's end codes.
+     - serious
+     - Not built yet: the trim comes with the capacitor trim work.
+     - signoff/pending
+   * - R32
+     - After a 100 ns PD pulse the wake took 3.87 us at ss_cold, with the output CM swinging from
+       0.64 to 1.37 V.
+     - fatal
+     - rdy falls with PD however briefly, its timer capacitor is emptied at once, and every hold
+       re-engages; the CM loop cure of R20.
+     - duty bench, own rows wake_duty (at most 1.5 us) and duty_cm_peak (at most 1.2 V), five
+       corners
