@@ -1245,3 +1245,56 @@ transconductance, some 7 uS against the 0.2 uS of its cascoded loads. The attemp
 The closed loops have no 180-degree crossing with gain above one at any corner (cmfb_loop n180_int
 and n180_out), and the large CM kicks settle, but the node-1 loop alone is not stable without the
 output loop. It stands in signoff/pending.
+
+Holds on the weak vref
+----------------------
+
+The first wake sequence held node 1, node 2 and the outputs at vref. Every unbalanced current then
+moved vref through its 47 kohm: at PD entry the gm_cells' own bias nodes keep the loads on after the
+tails stop, and at the bias restart both amplifiers pull cmc down early. After a 100 ns sleep at
+ss_cold this took vref, and the held outputs with it, to 1.54 V (duty bench, schematic). The node
+holds now take a second divider of the input (2 x about 2.8 kohm), switched onto vhold in PD and
+until rdy, and the outputs alone stay on the quiet vref, which the amplifiers compare against.
+
+Plain switches at mid-rail
+--------------------------
+
+At ss_cold (1.62 V, -40 C) plain transmission gates barely conduct at 0.9 V, and the outputs reached
+only 0.79 V by rdy (wake bench, schematic). Every hold gate is lvt (n 2/0.15, p 4/0.35). The output
+amplifier's sense switches, in series with its inputs while awake, first were plain minimum devices
+and put a pole in the output loop that left 44.4 degrees at ss_cold_lowrc and 54.8 at ss_cold
+(cmfb_loop). As lvt switches (n 1/0.15, p 2/0.35) they leave 66.3 and 69.4 degrees.
+
+The follower's Vgs step at release
+----------------------------------
+
+Node 2 is held at vhold but works 0.18 to 0.25 V higher, so at release the outputs dip (to about
+0.66 V at ss_cold) while node 2 slews up for 0.3 to 0.5 us. Two trials that held node 2 a native Vgs
+higher failed: switching the amplifier's reference made ss_cold slower (1.31 against 0.98 us), and
+sensing through replica followers gave 1.73 us at ss_cold in the duty bench. Holding the outputs at
+vhold was worse too (1.61 us at ff_hot_highrc). A smaller ready-timer capacitor (14 x 14 um instead
+of 20 x 20) moved rdy about 0.1 us earlier and brought the slowest duty wake at ss_cold from 1.50 to
+1.47 us with the second cut's gm_cell. With the shared-tail gm_cell the slowest duty wake is well
+under that (README, results).
+
+Common mode off by up to 31 mV with the low-gain amplifier
+----------------------------------------------------------
+
+After the merge of the new amplifier and the shared-tail gm_cell, the hd3 bench put the output CM at
+917 to 931 mV over the five corners (``signoff run signoff/gmc_lpf2.toml``, outcm_mv), beyond the 10
+mV that the amplifier is meant to hold. cmfb_amp balances only with cmc at vbp, and its DC gain is
+about 3, so any cmc away from vbp is an input offset of a third of that distance. The cells' loads
+(64/4 fixed, 16/2 on cmc) supplied about 24 uA against the 20 uA tail with cmc at vbp, so cmc sat 46
+to 122 mV above vbp (a scratch operating-point deck, schematic). Fixed loads of 48/4 centred the
+balance (CM 897.8 to 907.7 mV) but raised the cmc loads' gm and took the output loop to 48.7 degrees
+at ff_hot. We took 56/4 fixed and 12/2 on cmc: the CM sits at 901 to 910 mV on the schematic, and the
+output loop keeps 59.4 degrees at ff_hot with the cells extracted (cmfb_loop).
+
+The level runs of the noise report
+----------------------------------
+
+`make noise` runs the hd3 bench at five levels to find the transistors' -40 dBc input level. signoff
+exits non-zero when a row is missed, and the upper levels miss the hd3 rows by design, so the first
+version of the target read that as a failed simulation. The target now waits for the level run
+without judging its exit status, and the report refuses a level run that left any level without its
+HD3 and gain.
