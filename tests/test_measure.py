@@ -417,12 +417,9 @@ def test_kick_window_past_the_record_fails():
 
 
 def test_post_kick_fails_on_missing_and_garbled_records(tmp_path):
-    script = os.path.join(ROOT, "tools", "post_kick.py")
-    missing = subprocess.run([sys.executable, script, "--dir", str(tmp_path)], capture_output=True)
-    assert missing.returncode != 0
+    assert run_post("kick", tmp_path).returncode != 0
     (tmp_path / "cm_kick.txt").write_text("time kick_n1 kick_n2 cm_out cm_n1\n0 0 0 0.9 0.9\n1e-9 0 0 nan 0.9\n")
-    garbled = subprocess.run([sys.executable, script, "--dir", str(tmp_path)], capture_output=True)
-    assert garbled.returncode != 0
+    assert run_post("kick", tmp_path).returncode != 0
 
 
 def test_post_kick_names_each_kick_and_the_worst(tmp_path):
@@ -434,13 +431,14 @@ def test_post_kick_names_each_kick_and_the_worst(tmp_path):
     kick_n2 = np.where(time >= 9e-6, kick * scale, 0.0)
     write_wrdata(tmp_path / "cm_kick.txt", {"time": time, "kick_n1": kick_n1, "kick_n2": kick_n2,
                                              "cm_out": trace, "cm_n1": trace, "cm_n2": trace})
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "post_kick.py"), "--dir", str(tmp_path)],
-                            capture_output=True, text=True)
+    result = run_post("kick", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["t_settle_n1_large_us"]) == pytest.approx(0.3 * math.log(0.3 / 1e-3), rel=1e-3)
     assert float(figures["t_settle_us"]) == pytest.approx(0.3 * math.log(0.3 / 1e-3), rel=1e-3)
     assert float(figures["excursion_max_mv"]) == pytest.approx(300, rel=1e-3)
+
+
 def test_post_wake_reads_the_peak_and_the_levels_at_rdy(tmp_path):
     time, pd, wake, reference, cm_wake, cm_ref, source = wake_record(0.9e-6, 0.2e-6)
     cm_wake[(time > 1.2e-6) & (time < 1.25e-6)] = 1.1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the records that the hd3, wake, duty and startup decks write into $SIGNOFF_DIR."""
+"""Figures from the records that the hd3, wake, duty, cm_kick and startup decks write into $SIGNOFF_DIR."""
 
 import argparse
 import math
@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, duty_wakes, falling_edge, harmonics, hd3_dbc, last_time_outside,  # noqa: E402
-                     read_wrdata, rising_edge, wake_time, window_mean_peak)
+from measure import (MeasureError, duty_wakes, falling_edge, harmonics, hd3_dbc, kick_settling,  # noqa: E402
+                     last_time_outside, pulse_intervals, read_wrdata, rising_edge, wake_time, window_mean_peak)
 
 TONE_HZ = 1e6
 
@@ -57,6 +57,42 @@ def post_duty(folder):
     print(f"cm_peak_worst_v = {max(peak for _, _, peak in wakes):.4f}")
 
 
+TRACES = ["cm_out", "cm_n1", "cm_n2"]
+KICKS = ["kick_n1", "kick_n2"]
+
+
+def post_kick(folder, per_node=2):
+    data = read_wrdata(os.path.join(folder, "cm_kick.txt"), ["time"] + KICKS + TRACES)
+    time = data["time"]
+
+    # every kick, in time order, named by its node and its size within that node
+    kicks = []
+    for column in KICKS:
+        node = column.split("_")[1]
+        found = pulse_intervals(time, data[column])
+        if len(found) != per_node:
+            raise MeasureError(f"{column}: {len(found)} pulses, {per_node} expected")
+        charges = []
+        for start, end in found:
+            inside = (time >= start) & (time <= end)
+            charges.append(abs(np.trapezoid(data[column][inside], time[inside])))
+        sizes = ["small", "large"] if charges[0] < charges[1] else ["large", "small"]
+        kicks += [(start, end, f"{node}_{size}") for (start, end), size in zip(found, sizes)]
+    kicks.sort()
+
+    worst_settle = 0.0
+    worst_excursion = 0.0
+    for index, (start, end, name) in enumerate(kicks):
+        window_end = kicks[index + 1][0] if index + 1 < len(kicks) else time[-1]
+        settle, excursion = kick_settling(time, {t: data[t] for t in TRACES}, end, window_end)
+        print(f"t_settle_{name}_us = {settle * 1e6:.4f}")
+        print(f"excursion_{name}_mv = {excursion * 1e3:.2f}")
+        worst_settle = max(worst_settle, settle)
+        worst_excursion = max(worst_excursion, excursion)
+    print(f"excursion_max_mv = {worst_excursion * 1e3:.2f}")
+    print(f"t_settle_us = {worst_settle * 1e6:.4f}")
+
+
 def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6, peak_window=10e-9):
     """Start-up time after PD falls, the peak on the way and the current after a supply ramp, all over
     the live value of the bias cell's supply current.
@@ -95,7 +131,7 @@ def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6, peak_
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["hd3", "wake", "duty", "startup"])
+    parser.add_argument("bench", choices=["hd3", "wake", "duty", "kick", "startup"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--periods", type=int, default=8)
     parser.add_argument("--ramp-end", type=float, default=20e-6)
@@ -108,6 +144,8 @@ def main(argv=None):
             post_wake(args.dir)
         elif args.bench == "duty":
             post_duty(args.dir)
+        elif args.bench == "kick":
+            post_kick(args.dir)
         else:
             post_startup(args.dir, args.ramp_end, args.ramp_wait)
     except MeasureError as error:
