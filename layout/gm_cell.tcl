@@ -180,14 +180,14 @@ place MB pfet_01v8_lvt 0.7 0.5 1 58.0 [expr {$y_cascode + 11.5 - 0.35}]
 
 # loads, ABBA, with the halves of the cmc loads interleaved at the centre and the bias diodes at
 # the right; bottoms aligned
-place MP1A pfet_01v8_lvt 14 4 2 21.0 [expr {$y_load_bottom + 7}]
-place MP2A pfet_01v8_lvt 14 4 2 33.5 [expr {$y_load_bottom + 7}]
-place MC1A pfet_01v8_lvt 6 2 1 43.0 [expr {$y_load_bottom + 3}]
-place MC2A pfet_01v8_lvt 6 2 1 49.3 [expr {$y_load_bottom + 3}]
-place MC2B pfet_01v8_lvt 6 2 1 55.6 [expr {$y_load_bottom + 3}]
-place MC1B pfet_01v8_lvt 6 2 1 61.9 [expr {$y_load_bottom + 3}]
-place MP2B pfet_01v8_lvt 14 4 2 71.4 [expr {$y_load_bottom + 7}]
-place MP1B pfet_01v8_lvt 14 4 2 83.9 [expr {$y_load_bottom + 7}]
+place MP1A pfet_01v8_lvt 16 4 2 21.0 [expr {$y_load_bottom + 8}]
+place MP2A pfet_01v8_lvt 16 4 2 33.5 [expr {$y_load_bottom + 8}]
+place MC1A pfet_01v8_lvt 8 2 1 43.0 [expr {$y_load_bottom + 4}]
+place MC2A pfet_01v8_lvt 8 2 1 49.3 [expr {$y_load_bottom + 4}]
+place MC2B pfet_01v8_lvt 8 2 1 55.6 [expr {$y_load_bottom + 4}]
+place MC1B pfet_01v8_lvt 8 2 1 61.9 [expr {$y_load_bottom + 4}]
+place MP2B pfet_01v8_lvt 16 4 2 71.4 [expr {$y_load_bottom + 8}]
+place MP1B pfet_01v8_lvt 16 4 2 83.9 [expr {$y_load_bottom + 8}]
 place MPD pfet_01v8_lvt 20 4 2 96.4 [expr {$y_load_bottom + 10}]
 place MPT pfet_01v8_lvt 15 3 2 107.9 [expr {$y_load_bottom + 7.5}]
 

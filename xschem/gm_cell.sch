@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gm_cell: degenerated lvt pair, cascoded PMOS loads split 70/30 between a fixed bias and cmc} -300 -900 0 0 0.3 0.3 {}
+T {gm_cell: degenerated lvt pair, cascoded PMOS loads split 80/20 between a fixed bias and cmc} -300 -900 0 0 0.3 0.3 {}
 T {supply rails} -300 -740 0 0 0.2 0.2 {}
 N -300 -700 20 -700 {lab=vdd}
 N 20 -700 320 -700 {lab=vdd}
@@ -31,12 +31,12 @@ C {ipin.sym} -300 -800 0 0 {name=p8 lab=vbp}
 C {ipin.sym} -300 -780 0 0 {name=p9 lab=vbn}
 
 T {outn side: loads, cascode, inp half of the pair, two tail units} -300 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -620 0 0 {name=MP1 L=4 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {56/4: 14 uA fixed share at the} 40 -680 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -620 0 0 {name=MP1 L=4 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {64/4: 16 uA fixed share at the} 40 -680 0 0 0.16 0.16 {}
 T {density of the MPD diode} 40 -664 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -620 0 0 {name=MC1 L=2 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {12/2: about 6 uA with cmc at vbp,} 340 -680 0 0 0.16 0.16 {}
-T {where cmfb_amp balances (its gain is low)} 340 -664 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -620 0 0 {name=MC1 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {16/2: 4 uA from cmc, the 20% share;} 340 -680 0 0 0.16 0.16 {}
+T {at the density of the 12/2 it replaces} 340 -664 0 0 0.16 0.16 {}
 N 20 -700 20 -650 {lab=vdd}
 N 320 -700 320 -650 {lab=vdd}
 N 20 -590 20 -540 {lab=loadn}
@@ -102,10 +102,10 @@ N 1030 -200 1220 -200 {lab=tail_n}
 C {lab_pin.sym} 1220 -200 0 1 {name=l51 lab=tail_n}
 
 T {outp side: loads, cascode, inn half of the pair, two tail units} 1180 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -620 0 0 {name=MP2 L=4 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {56/4: as MP1} 1240 -680 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -620 0 0 {name=MC2 L=2 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {12/2: as MC1} 1540 -680 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -620 0 0 {name=MP2 L=4 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {64/4: as MP1} 1240 -680 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -620 0 0 {name=MC2 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {16/2: as MC1} 1540 -680 0 0 0.16 0.16 {}
 N 1220 -700 1220 -650 {lab=vdd}
 N 1520 -700 1520 -650 {lab=vdd}
 N 1220 -590 1220 -540 {lab=loadp}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 2220 100 0 1 {name=l42 lab=vss}
 N 2220 130 2220 800 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -620 0 0 {name=MPD L=4 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {40/4 diode at 10 uA: the loads} 2540 -680 0 0 0.16 0.16 {}
-T {carry 56/40 of it} 2540 -664 0 0 0.16 0.16 {}
+T {carry 64/40 of it} 2540 -664 0 0 0.16 0.16 {}
 C {lab_pin.sym} 2520 -620 0 1 {name=l43 lab=vdd}
 N 2520 -700 2520 -650 {lab=vdd}
 N 2480 -620 2480 -560 {lab=load_bias}
