@@ -36,20 +36,20 @@ print iamp_ua
 dc vsense 0.8 1.0 1m
 let cmc_low = v(cmc)[0]
 let cmc_high = v(cmc)[length(v(cmc)) - 1]
-let vbp_op = v(vbp)[0]
-print cmc_low cmc_high vbp_op
+let vbc_op = v(xdut.vbc)[0]
+print cmc_low cmc_high vbc_op
 
-* cmc must rise with the sensed CM and pass the vbp level, or the loop sign is wrong
-if cmc_low < vbp_op
-  if cmc_high > vbp_op
-    let above_vbp = v(cmc) - v(vbp)
-    meas dc trip_coarse when above_vbp=0 cross=1
+* cmc must rise with the sensed CM and pass the replica level vbc, or the loop sign is wrong
+if cmc_low < vbc_op
+  if cmc_high > vbc_op
+    let above_vbc = v(cmc) - v(xdut.vbc)
+    meas dc trip_coarse when above_vbc=0 cross=1
     let fine_start = trip_coarse - 2m
     let fine_stop = trip_coarse + 2m
     dc vsense $&fine_start $&fine_stop 2u
-    let above_vbp = v(cmc) - v(vbp)
+    let above_vbc = v(cmc) - v(xdut.vbc)
     let slope = deriv(v(cmc))
-    meas dc trip when above_vbp=0 cross=1
+    meas dc trip when above_vbc=0 cross=1
     meas dc slope_max max slope
     let vref_op = v(vref)[0]
     let offset_mv = (trip - vref_op) * 1000

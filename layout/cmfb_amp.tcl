@@ -152,9 +152,10 @@ foreach name $sense {
     place $name nfet_01v8_lvt 2 1 $x 3.87
     set x [expr {$x + 2.43}]
 }
-place MTA nfet_01v8 2.5 1 76.25 4.12
-place MTB nfet_01v8 2.5 1 78.68 4.12
-place MQN nfet_01v8 3 1 81.78 4.37
+place MTA nfet_01v8 5.5 1 76.75 5.62
+place MTB nfet_01v8 5.5 1 79.18 5.62
+place MQN nfet_01v8 3 1 82.28 4.37
+place MCBN nfet_01v8 1.5 1 85.31 3.62
 
 # dummies: every terminal to the ring
 foreach name {DUML DUMR} {
@@ -190,8 +191,8 @@ set vref_y [pady MRA bot]
 rect metal1 [lindex [centre MRA] 0] [expr {$vref_y - 0.115}] [lindex [centre MRB] 0] [expr {$vref_y + 0.115}]
 
 # tail and bias gates on vbn
-foreach name {MBPN MTA MTB MQN} { tap_gate $name bot }
-track vbn [pady MTA bot] [lindex [centre MQN] 0]
+foreach name {MBPN MTA MTB MQN MCBN} { tap_gate $name bot }
+track vbn [pady MTA bot] [lindex [centre MCBN] 0]
 
 # vbq sink
 tie_source MQN R
@@ -207,8 +208,14 @@ diode MBN R
 tap_sd MBN R 3.10
 track vcn 3.10 [sdx MBN R]
 
-rail vss 2.085 83.1
-foreach name {MBPN MBN DUML MSA MRA MRB MSB DUMR MTA MTB MQN} {
+# cmc replica sink, up to the replica diode on met3
+tie_source MCBN R
+tap_sd MCBN L 3.62
+hwire metal2 3.62 [sdx MCBN L] 87.0
+via2 87.0 3.62
+
+rail vss 2.085 86.6
+foreach name {MBPN MBN DUML MSA MRA MRB MSB DUMR MTA MTB MQN MCBN} {
     lassign [centre $name] cx cy
     mcon $cx [ringy $name bot]
 }
@@ -287,8 +294,8 @@ set riser [sdx MPDQ R]
 via1 $riser 30.45
 vwire metal2 $riser 30.45 31.2
 via2 $riser 31.2
-vwire metal3 $riser 31.0 34.7
-via2 $riser 34.5
+vwire metal3 $riser 31.0 37.2
+via2 $riser 37.0
 
 rail vdd 31.915 66.2
 foreach name [concat $folding MBP MPD MPDQ] {
@@ -297,52 +304,63 @@ foreach name [concat $folding MBP MPD MPDQ] {
 }
 
 # ---------------------------------------------------------------
-# row 4: folding sources X Y Y X, the vcn bias source, the DC gain pair and the vbq diode (tops of the
-# guard rings at y = 42)
+# row 4: folding sources X Y Y X, the vcn bias source, the DC gain pair, the vbq diode and the cmc
+# replica (tops of the guard rings at y = 44.5)
 
 set sources {MPX1 MPY1 MPY2 MPX2}
 set x 52.3
 foreach name $sources {
-    place $name pfet_01v8_lvt 7.5 2 $x 37.335
+    place $name pfet_01v8_lvt 10 2 $x 38.585
     set x [expr {$x + 3.43}]
 }
-place MBNP pfet_01v8_lvt 5 2 66.69 38.585
-place MPXB pfet_01v8_lvt 5 2 70.12 38.585
-place MPYB pfet_01v8_lvt 5 2 73.55 38.585
-place MQ pfet_01v8_lvt 10 2 77.65 36.085
+place MBNP pfet_01v8_lvt 5 2 66.69 41.085
+place MPXB pfet_01v8_lvt 18 2 70.72 34.585
+place MPYB pfet_01v8_lvt 18 2 74.15 34.585
+place MQ pfet_01v8_lvt 10 2 78.18 38.585
+place MCB pfet_01v8_lvt 12 2 82.21 37.585
 
-foreach name [concat $sources MBNP MPXB MPYB MQ] { tie_source $name L }
-foreach name {MPX1 MPX2 MPXB} { tap_sd $name R 40.635 }
-track fx 40.635 [sdx MPXB R]
-foreach name {MPY1 MPY2 MPYB} { tap_sd $name R 40.185 }
-track fy 40.185 [sdx MPYB R]
-tap_sd MBNP R 39.735
-track vcn 39.735 [sdx MBNP R]
+foreach name [concat $sources MBNP MPXB MPYB MQ MCB] { tie_source $name L }
+foreach name {MPX1 MPX2 MPXB} { tap_sd $name R 43.135 }
+track fx 43.135 [sdx MPXB R]
+foreach name {MPY1 MPY2 MPYB} { tap_sd $name R 42.685 }
+track fy 42.685 [sdx MPYB R]
+tap_sd MBNP R 42.235
+track vcn 42.235 [sdx MBNP R]
 
 foreach name {MPX1 MPX2} { tap_gate $name top }
 track vbq [pady MPX2 top] [lindex [centre MPX2] 0]
 diode MQ R
-tap_sd MQ R 34.50
-track vbq 34.50 [sdx MQ R]
-foreach name {MBNP MPXB} { tap_gate $name bot }
-track vbp [pady MPXB bot] [lindex [centre MPXB] 0]
+tap_sd MQ R 37.0
+track vbq 37.0 [sdx MQ R]
+tap_gate MBNP bot
+track vbp [pady MBNP bot] [lindex [centre MBNP] 0]
+
+# MPXB's gate and the replica diode meet on the met3 riser right of the rows
+tap_gate MPXB bot
+hwire metal2 [pady MPXB bot] [lindex [centre MPXB] 0] 87.0
+via2 87.0 [pady MPXB bot]
+diode MCB R
+tap_sd MCB R 32.5
+hwire metal2 32.5 [sdx MCB R] 87.0
+via2 87.0 32.5
+vwire metal3 87.0 3.22 32.9
 foreach name {MPY1 MPY2} { tap_gate $name bot }
 track gs [pady MPY2 bot] [lindex [centre MPY2] 0]
 
 # MPYB's gate leaves the row upwards to reach cmc above the vdd rail
 tap_gate MPYB top
 lassign [centre MPYB] cx cy
-vwire metal2 $cx [pady MPYB top] 42.6 0.2
-track cmc 42.6 $cx
+vwire metal2 $cx [pady MPYB top] 45.1 0.2
+track cmc 45.1 $cx
 
-rail vdd 41.915 79.4
-foreach name [concat $sources MBNP MPXB MPYB MQ] {
+rail vdd 44.415 84.2
+foreach name [concat $sources MBNP MPXB MPYB MQ MCB] {
     lassign [centre $name] cx cy
     mcon $cx [ringy $name top]
 }
 
 # one well under both PMOS rows
-rect nwell 49.9 14.9 80.2 42.2
+rect nwell 49.9 14.9 84.6 44.7
 
 # ---------------------------------------------------------------
 # RZ in two segments, joined at the bottom
@@ -351,20 +369,20 @@ set x 34.5
 foreach name {RZ1 RZ2} {
     box 0 0 0 0
     set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-    dict set params l 48.5
+    dict set params l 32.3
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$params
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move to [f [expr {$x - ($x2 - $x1) / 400.0}]]um [f [expr {28.0 - ($y2 - $y1) / 400.0}]]um
+    move to [f [expr {$x - ($x2 - $x1) / 400.0}]]um [f [expr {19.9 - ($y2 - $y1) / 400.0}]]um
     select clear
     set resistor($name) $x
     set x [expr {$x + 1.48}]
 }
 rect metal1 [expr {$resistor(RZ1) - 0.125}] 2.6 [expr {$resistor(RZ2) + 0.125}] 2.9
-via1 $resistor(RZ1) 53.9
-track vbq 53.9 $resistor(RZ1)
-via1 $resistor(RZ2) 52.6
-track gs 52.6 $resistor(RZ2)
+via1 $resistor(RZ1) 37.7
+track vbq 37.7 $resistor(RZ1)
+via1 $resistor(RZ2) 36.4
+track gs 36.4 $resistor(RZ2)
 foreach name {RZ1 RZ2} { mcon $resistor($name) 1.105 }
 rail vss 1.105 [expr {$resistor(RZ1) - 0.3}]
 
@@ -373,12 +391,12 @@ rail vss 1.105 [expr {$resistor(RZ1) - 0.3}]
 
 box 0 0 0 0
 set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set params w 30
-dict set params l 30
+dict set params w 24
+dict set params l 24
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CZ {*}$params
 select cell CZ
 lassign [box values] x1 y1 x2 y2
-move to [f [expr {16.5 - ($x2 - $x1) / 400.0}]]um [f [expr {20.0 - ($y2 - $y1) / 400.0}]]um
+move to [f [expr {19.5 - ($x2 - $x1) / 400.0}]]um [f [expr {23.0 - ($y2 - $y1) / 400.0}]]um
 select clear
 
 hwire metal3 20.0 32.0 $channel(cmc) 1.0
@@ -395,10 +413,10 @@ foreach net [array names reach] {
 }
 
 # ports
-label_at vdd metal3 $channel(vdd) 41.915
+label_at vdd metal3 $channel(vdd) 44.415
 label_at vss metal3 $channel(vss) 2.085
 label_at vbn metal3 $channel(vbn) [pady MTA bot]
-label_at vbp metal3 $channel(vbp) [pady MPXB bot]
+label_at vbp metal3 $channel(vbp) [pady MBNP bot]
 label_at cmc metal3 $channel(cmc) 20.0
 foreach {port name} {senp MSA senn MSB} {
     lassign [centre $name] cx cy
@@ -417,14 +435,15 @@ foreach name {MPD MPDQ} {
 }
 lassign [centre MPD] cx cy
 label_at pdb metal1 $cx [pady MPD top]
-rect metal1 79.6 5.0 80.0 5.4
-label_at pd metal1 79.8 5.2
+rect metal1 88.3 5.0 88.7 5.4
+label_at pd metal1 88.5 5.2
 
 # inner nets keep their schematic names in the extracted netlist, for probing
 label_at tail_a metal2 [sdx MTA R] 3.10
 label_at tail_b metal2 [sdx MTB L] 3.55
 label_at nx metal2 [sdx MNCX2 L] 8.10
 label_at ny metal2 [sdx MNCY2 L] 8.55
+label_at vbc metal3 87.0 20.0
 foreach net {fx fy xm gs vcp vcn vbq} {
     lassign $reach($net) low high
     label_at $net metal3 $channel($net) $low

@@ -13,15 +13,15 @@ C {ipin.sym} -800 -480 0 0 {name=p9 lab=pd}
 C {ipin.sym} -800 -450 0 0 {name=p10 lab=pdb}
 T {pd is not used: every branch is fed from vbn or vbp, which the bias cell clamps in PD} -800 -420 0 0 0.2 0.2 {}
 T {folding sources} -120 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPX L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPX L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbq}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=vdd}
-T {15/2: 1.5 MQ, 7.5 uA, 50 mV over Vdsat at ff_hot_highrc} 60 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MPY L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20/2: 2 MQ, 10 uA, 50 mV over Vdsat at ff_hot_highrc} 60 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MPY L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l5 lab=vdd}
-T {15/2, matched to MPX: a vbq source at DC,} 1060 -340 0 0 0.2 0.2 {}
+T {20/2, matched to MPX: a vbq source at DC,} 1060 -340 0 0 0.2 0.2 {}
 T {a diode on cmc above the zero} 1060 -320 0 0 0.2 0.2 {}
 T {local source bias} -120 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=MQ L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -45,19 +45,33 @@ C {lab_pin.sym} 520 -570 0 1 {name=l70 lab=vbq}
 T {vbq to vdd in PD, as cmc,} 560 -620 0 0 0.2 0.2 {}
 T {so CZ wakes with no charge} 560 -600 0 0 0.2 0.2 {}
 T {DC gain setting} 860 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -460 0 0 {name=MPXB L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -460 0 0 {name=MPXB L=2 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -490 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 880 -460 0 0 {name=l72 lab=vbp}
+C {lab_pin.sym} 880 -460 0 0 {name=l72 lab=vbc}
 C {lab_pin.sym} 920 -460 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 920 -430 0 1 {name=l74 lab=fx}
-T {5/2 on vbp: the reference for MPYB} 600 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -460 0 0 {name=MPYB L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {18/2 on vbc: the reference for MPYB} 600 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -460 0 0 {name=MPYB L=2 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -490 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1180 -460 0 0 {name=l76 lab=cmc}
 C {lab_pin.sym} 1220 -460 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1220 -430 0 1 {name=l78 lab=fy}
-T {5/2 on cmc: a diode through MCY that holds the DC gain} 1000 -660 0 0 0.2 0.2 {}
-T {near 3.7, and balances at cmc = vbp} 1000 -640 0 0 0.2 0.2 {}
+T {18/2 on cmc: a diode through MCY that holds the DC gain near 2.8,} 1000 -660 0 0 0.2 0.2 {}
+T {so a saturating kick winds up little; balances at cmc = vbc} 1000 -640 0 0 0.2 0.2 {}
+T {cmc replica} 1900 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -600 0 0 {name=MCB L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -630 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 2020 -600 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1980 -600 0 0 {name=l82 lab=vbc}
+C {lab_pin.sym} 2020 -570 0 1 {name=l83 lab=vbc}
+T {12/2 diode near the current density of gm_cell's cmc loads:} 2060 -650 0 0 0.2 0.2 {}
+T {with the DC gain under 3, cmc must balance where the loads need it} 2060 -630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -480 0 0 {name=MCBN L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -510 0 1 {name=l84 lab=vbc}
+C {lab_pin.sym} 1980 -480 0 0 {name=l85 lab=vbn}
+C {lab_pin.sym} 2020 -480 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 2020 -450 0 1 {name=l87 lab=vss}
+T {1.5/1: quarter vbn unit} 2060 -490 0 0 0.2 0.2 {}
 T {cascodes} -120 -230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=MCX L=0.7 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=vcp}
@@ -90,8 +104,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=MRB L=1 W=2 nf=1 mult=1 ad=
 C {lab_pin.sym} 720 100 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MSB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 100 0 1 {name=l13 lab=vss}
-T {2/1 lvt at 2.5 uA: cmc gains about 3.7 over the sensed CM} 260 -130 0 0 0.2 0.2 {}
-T {at DC and 0.8 above the zero} 260 -110 0 0 0.2 0.2 {}
+T {2/1 lvt at 4.7 uA: cmc gains about 2.8 over the sensed CM} 260 -130 0 0 0.2 0.2 {}
+T {at DC and 1 above the zero} 260 -110 0 0 0.2 0.2 {}
 C {ipin.sym} 240 100 0 0 {name=p3 lab=senp}
 N 240 100 280 100 {lab=senp}
 C {ipin.sym} 850 100 0 0 {name=p4 lab=senn}
@@ -111,17 +125,17 @@ N 720 130 820 130 {lab=tail_b}
 N 820 130 920 130 {lab=tail_b}
 N 820 130 820 230 {lab=tail_b}
 T {tails} 360 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MTA L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MTA L=1 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 260 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 420 260 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 290 0 1 {name=l16 lab=vss}
-T {2.5/1 at 4.2 uA: sets the gain above the zero,} 460 270 0 0 0.2 0.2 {}
-T {so the output loop keeps 55 degrees at ff_hot} 460 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MTB L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5.5/1 at 9.3 uA: pulls cmc back fast enough} 460 270 0 0 0.2 0.2 {}
+T {that a saturating kick does not overshoot} 460 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MTB L=1 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 260 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 820 260 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 820 290 0 1 {name=l19 lab=vss}
-T {2.5/1, as MTA} 860 270 0 0 0.2 0.2 {}
+T {5.5/1, as MTA} 860 270 0 0 0.2 0.2 {}
 T {output mirror} -120 70 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MNCX L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l20 lab=vcn}
@@ -200,20 +214,20 @@ C {lab_pin.sym} 1320 -300 0 1 {name=l42 lab=vdd}
 N 1320 -270 1320 -100 {lab=cmc}
 T {1/0.35: cmc to vdd in PD,} 1180 -250 0 0 0.2 0.2 {}
 T {pA of leakage when off} 1180 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -150 0 0 {name=CZ model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -150 0 0 {name=CZ model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 N 1500 -120 1500 -100 {lab=cmc}
-T {30x30 MIM, 1.8 pF, the largest unit: bottom plate on cmc} 1540 -160 0 0 0.2 0.2 {}
+T {24x24 MIM, 1.15 pF: bottom plate on cmc} 1540 -160 0 0 0.2 0.2 {}
 N 1500 -180 1500 -190 {lab=gs}
 N 1500 -190 1500 -200 {lab=gs}
 N 1500 -200 1500 -360 {lab=gs}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -390 0 0 {name=RZ2 L=48.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -390 0 0 {name=RZ2 L=32.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 -390 0 0 {name=l45 lab=vss}
 N 1500 -420 1500 -440 {lab=rz1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -470 0 0 {name=RZ1 L=48.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -470 0 0 {name=RZ1 L=32.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 -470 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1500 -500 0 1 {name=l47 lab=vbq}
-T {2 x 0.35/48.5 high-po, 90 kohm: with CZ, a zero near 1 MHz} 1540 -380 0 0 0.2 0.2 {}
-T {under both crossovers; 180 kohm left a slow tail on a CM kick} 1540 -360 0 0 0.2 0.2 {}
+T {2 x 0.35/32.3 high-po, 60 kohm: with CZ, a zero near 2.3 MHz} 1540 -380 0 0 0.2 0.2 {}
+T {under both crossovers; 90 kohm and 1.8 pF left a slow tail on a CM kick} 1540 -360 0 0 0.2 0.2 {}
 N 1500 -190 1440 -190 {lab=gs}
 N 1440 -190 1440 -560 {lab=gs}
 N 1440 -560 940 -560 {lab=gs}
