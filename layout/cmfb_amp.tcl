@@ -149,11 +149,11 @@ place MBN nfet_01v8 0.5 4 56.4 3.12
 set sense {DUML MSA MRA MRB MSB DUMR}
 set x 61.0
 foreach name $sense {
-    place $name nfet_01v8_lvt 2 1 $x 3.87
+    place $name nfet_01v8_lvt 4 1 $x 4.87
     set x [expr {$x + 2.43}]
 }
-place MTA nfet_01v8 5.5 1 76.75 5.62
-place MTB nfet_01v8 5.5 1 79.18 5.62
+place MTA nfet_01v8 6.5 1 76.75 6.12
+place MTB nfet_01v8 6.5 1 79.18 6.12
 place MQN nfet_01v8 3 1 82.28 4.37
 place MCBN nfet_01v8 1.5 1 85.31 3.62
 
@@ -221,37 +221,37 @@ foreach name {MBPN MBN DUML MSA MRA MRB MSB DUMR MTA MTB MQN MCBN} {
 }
 
 # ---------------------------------------------------------------
-# row 2: output mirror, X Y Y X (bottoms of the guard rings at y = 7)
+# row 2: output mirror, X Y Y X (bottoms of the guard rings at y = 8.3)
 
 set mirror {MNBX1 MNBY1 MNBY2 MNBX2}
 set x 52.3
 foreach name $mirror {
-    place $name nfet_01v8 4 2 $x 9.87
+    place $name nfet_01v8 4 2 $x 11.17
     set x [expr {$x + 3.43}]
 }
 set cascode {MNCX1 MNCY1 MNCY2 MNCX2}
 set x 66.19
 foreach name $cascode {
-    place $name nfet_01v8 2 1 $x 8.87
+    place $name nfet_01v8 2 1 $x 10.17
     set x [expr {$x + 2.43}]
 }
 
 foreach name $mirror { tie_source $name L }
-foreach name {MNBX1 MNBX2 MNCX1 MNCX2} { tap_sd $name [expr {[string match MNB* $name] ? "R" : "L"}] 8.10 }
-hwire metal2 8.10 [sdx MNBX1 R] [sdx MNCX2 L]
-foreach name {MNBY1 MNBY2 MNCY1 MNCY2} { tap_sd $name [expr {[string match MNB* $name] ? "R" : "L"}] 8.55 }
-hwire metal2 8.55 [sdx MNBY1 R] [sdx MNCY2 L]
-foreach name {MNCX1 MNCX2} { tap_sd $name R 9.00 }
-track xm 9.00 [sdx MNCX2 R]
-foreach name {MNCY1 MNCY2} { tap_sd $name R 9.45 }
-track cmc 9.45 [sdx MNCY2 R]
+foreach name {MNBX1 MNBX2 MNCX1 MNCX2} { tap_sd $name [expr {[string match MNB* $name] ? "R" : "L"}] 9.40 }
+hwire metal2 9.40 [sdx MNBX1 R] [sdx MNCX2 L]
+foreach name {MNBY1 MNBY2 MNCY1 MNCY2} { tap_sd $name [expr {[string match MNB* $name] ? "R" : "L"}] 9.85 }
+hwire metal2 9.85 [sdx MNBY1 R] [sdx MNCY2 L]
+foreach name {MNCX1 MNCX2} { tap_sd $name R 10.30 }
+track xm 10.30 [sdx MNCX2 R]
+foreach name {MNCY1 MNCY2} { tap_sd $name R 10.75 }
+track cmc 10.75 [sdx MNCY2 R]
 
 foreach name $mirror { tap_gate $name top }
 track xm [pady MNBX1 top] [lindex [centre MNBX2] 0]
 foreach name $cascode { tap_gate $name bot }
 track vcn [pady MNCX1 bot] [lindex [centre MNCX2] 0]
 
-rail vss 7.085 75.0
+rail vss 8.385 75.0
 foreach name [concat $mirror $cascode] {
     lassign [centre $name] cx cy
     mcon $cx [ringy $name bot]
@@ -266,7 +266,7 @@ foreach name $folding {
     place $name pfet_01v8_lvt 15 0.7 $x 23.585
     set x [expr {$x + 2.13}]
 }
-place MBP pfet_01v8_lvt 0.42 0.7 60.84 30.875
+place MBP pfet_01v8_lvt 0.72 0.7 60.84 30.725
 place MPD pfet_01v8 1 0.35 63.465 30.585
 place MPDQ pfet_01v8 1 0.35 65.245 30.585
 
@@ -310,13 +310,13 @@ foreach name [concat $folding MBP MPD MPDQ] {
 set sources {MPX1 MPY1 MPY2 MPX2}
 set x 52.3
 foreach name $sources {
-    place $name pfet_01v8_lvt 10 2 $x 38.585
-    set x [expr {$x + 3.43}]
+    place $name pfet_01v8_lvt 10 1 $x 38.585
+    set x [expr {$x + 2.43}]
 }
 place MBNP pfet_01v8_lvt 5 2 66.69 41.085
-place MPXB pfet_01v8_lvt 18 2 70.72 34.585
-place MPYB pfet_01v8_lvt 18 2 74.15 34.585
-place MQ pfet_01v8_lvt 10 2 78.18 38.585
+place MPXB pfet_01v8_lvt 27 2 70.72 30.085
+place MPYB pfet_01v8_lvt 27 2 74.15 30.085
+place MQ pfet_01v8_lvt 10 1 78.18 38.585
 place MCB pfet_01v8_lvt 12 2 82.21 37.585
 
 foreach name [concat $sources MBNP MPXB MPYB MQ MCB] { tie_source $name L }
@@ -441,8 +441,8 @@ label_at pd metal1 88.5 5.2
 # inner nets keep their schematic names in the extracted netlist, for probing
 label_at tail_a metal2 [sdx MTA R] 3.10
 label_at tail_b metal2 [sdx MTB L] 3.55
-label_at nx metal2 [sdx MNCX2 L] 8.10
-label_at ny metal2 [sdx MNCY2 L] 8.55
+label_at nx metal2 [sdx MNCX2 L] 9.40
+label_at ny metal2 [sdx MNCY2 L] 9.85
 label_at vbc metal3 87.0 20.0
 foreach net {fx fy xm gs vcp vcn vbq} {
     lassign $reach($net) low high

@@ -13,23 +13,23 @@ C {ipin.sym} -800 -480 0 0 {name=p9 lab=pd}
 C {ipin.sym} -800 -450 0 0 {name=p10 lab=pdb}
 T {pd is not used: every branch is fed from vbn or vbp, which the bias cell clamps in PD} -800 -420 0 0 0.2 0.2 {}
 T {folding sources} -120 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPX L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPX L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbq}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=vdd}
-T {20/2: 2 MQ, 10 uA, 50 mV over Vdsat at ff_hot_highrc} 60 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MPY L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20/1: 2 MQ, 10 uA. L = 1 for a low Vdsat, so MCY keeps 50 mV at ff_hot} 60 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MPY L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l5 lab=vdd}
-T {20/2, matched to MPX: a vbq source at DC,} 1060 -340 0 0 0.2 0.2 {}
+T {20/1, matched to MPX: a vbq source at DC,} 1060 -340 0 0 0.2 0.2 {}
 T {a diode on cmc above the zero} 1060 -320 0 0 0.2 0.2 {}
 T {local source bias} -120 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=MQ L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=MQ L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -630 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 120 -600 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 80 -600 0 0 {name=l61 lab=vbq}
 C {lab_pin.sym} 120 -570 0 1 {name=l62 lab=vbq}
-T {10/2 diode at 5 uA: RZ returns here,} 160 -650 0 0 0.2 0.2 {}
+T {10/1 diode at 5 uA: RZ returns here,} 160 -650 0 0 0.2 0.2 {}
 T {so the zero network never loads vbp} 160 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -480 0 0 {name=MQN L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -510 0 1 {name=l63 lab=vbq}
@@ -45,19 +45,19 @@ C {lab_pin.sym} 520 -570 0 1 {name=l70 lab=vbq}
 T {vbq to vdd in PD, as cmc,} 560 -620 0 0 0.2 0.2 {}
 T {so CZ wakes with no charge} 560 -600 0 0 0.2 0.2 {}
 T {DC gain setting} 860 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -460 0 0 {name=MPXB L=2 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -460 0 0 {name=MPXB L=2 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -490 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 880 -460 0 0 {name=l72 lab=vbc}
 C {lab_pin.sym} 920 -460 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 920 -430 0 1 {name=l74 lab=fx}
-T {18/2 on vbc: the reference for MPYB} 600 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -460 0 0 {name=MPYB L=2 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {27/2 on vbc: the reference for MPYB} 600 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -460 0 0 {name=MPYB L=2 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -490 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1180 -460 0 0 {name=l76 lab=cmc}
 C {lab_pin.sym} 1220 -460 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1220 -430 0 1 {name=l78 lab=fy}
-T {18/2 on cmc: a diode through MCY that holds the DC gain near 2.8,} 1000 -660 0 0 0.2 0.2 {}
-T {so a saturating kick winds up little; balances at cmc = vbc} 1000 -640 0 0 0.2 0.2 {}
+T {27/2 on cmc: a diode through MCY that holds the DC gain near 2.8,} 1000 -660 0 0 0.2 0.2 {}
+T {so a saturating kick winds up little. Balances at cmc = vbc} 1000 -640 0 0 0.2 0.2 {}
 T {cmc replica} 1900 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -600 0 0 {name=MCB L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -630 0 1 {name=l80 lab=vdd}
@@ -96,16 +96,16 @@ N 720 -40 960 -40 {lab=fy}
 N 960 -40 960 -240 {lab=fy}
 N 960 -240 1020 -240 {lab=fy}
 T {sense pairs: senp and senn against vref} 260 -10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MSA L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MSA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 100 0 1 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=MRA L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=MRA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 100 0 1 {name=l11 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=MRB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=MRB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 100 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MSB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MSB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 100 0 1 {name=l13 lab=vss}
-T {2/1 lvt at 4.7 uA: cmc gains about 2.8 over the sensed CM} 260 -130 0 0 0.2 0.2 {}
-T {at DC and 1 above the zero} 260 -110 0 0 0.2 0.2 {}
+T {4/1 lvt at 5.5 uA: cmc gains about 2.8 over the sensed CM} 260 -130 0 0 0.2 0.2 {}
+T {at DC and 1.1 above the zero} 260 -110 0 0 0.2 0.2 {}
 C {ipin.sym} 240 100 0 0 {name=p3 lab=senp}
 N 240 100 280 100 {lab=senp}
 C {ipin.sym} 850 100 0 0 {name=p4 lab=senn}
@@ -125,17 +125,17 @@ N 720 130 820 130 {lab=tail_b}
 N 820 130 920 130 {lab=tail_b}
 N 820 130 820 230 {lab=tail_b}
 T {tails} 360 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MTA L=1 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MTA L=1 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 260 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 420 260 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 290 0 1 {name=l16 lab=vss}
-T {5.5/1 at 9.3 uA: pulls cmc back fast enough} 460 270 0 0 0.2 0.2 {}
+T {6.5/1 at 11 uA: pulls cmc back fast enough} 460 270 0 0 0.2 0.2 {}
 T {that a saturating kick does not overshoot} 460 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MTB L=1 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MTB L=1 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 260 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 820 260 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 820 290 0 1 {name=l19 lab=vss}
-T {5.5/1, as MTA} 860 270 0 0 0.2 0.2 {}
+T {6.5/1, as MTA} 860 270 0 0 0.2 0.2 {}
 T {output mirror} -120 70 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MNCX L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l20 lab=vcn}
@@ -167,11 +167,11 @@ N 1020 -150 1020 -100 {lab=cmc}
 N 1020 -100 1020 120 {lab=cmc}
 N 1020 180 1020 270 {lab=ny}
 T {cascode bias} -560 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -180 0 0 {name=MBP L=0.7 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -180 0 0 {name=MBP L=0.7 W=0.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -480 -210 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} -480 -180 0 1 {name=l29 lab=vdd}
-T {0.42/0.7 diode at 2.5 uA:} -760 -260 0 0 0.2 0.2 {}
-T {60 mV over Vdsat for MPX and MCY} -760 -240 0 0 0.2 0.2 {}
+T {0.72/0.7 diode at 2.5 uA:} -760 -260 0 0 0.2 0.2 {}
+T {vcp splits vdd - cmc between MPY and MCY} -760 -240 0 0 0.2 0.2 {}
 N -520 -180 -540 -180 {lab=vcp}
 N -540 -180 -540 -120 {lab=vcp}
 N -540 -120 -480 -120 {lab=vcp}
