@@ -1282,13 +1282,51 @@ Common mode off by up to 31 mV with the low-gain amplifier
 
 After the merge of the new amplifier and the shared-tail gm_cell, the hd3 bench put the output CM at
 917 to 931 mV over the five corners (``signoff run signoff/gmc_lpf2.toml``, outcm_mv), beyond the 10
-mV that the amplifier is meant to hold. cmfb_amp balances only with cmc at vbp, and its DC gain is
+mV that the amplifier is meant to hold. cmfb_amp balanced only with cmc at vbp, and its DC gain is
 about 3, so any cmc away from vbp is an input offset of a third of that distance. The cells' loads
-(64/4 fixed, 16/2 on cmc) supplied about 24 uA against the 20 uA tail with cmc at vbp, so cmc sat 46
-to 122 mV above vbp (a scratch operating-point deck, schematic). Fixed loads of 48/4 centred the
-balance (CM 897.8 to 907.7 mV) but raised the cmc loads' gm and took the output loop to 48.7 degrees
-at ff_hot. We took 56/4 fixed and 12/2 on cmc: the CM sits at 901 to 910 mV on the schematic, and the
-output loop keeps 59.4 degrees at ff_hot with the cells extracted (cmfb_loop).
+(64/4 fixed, 16/2 on cmc) need cmc 46 to 122 mV above vbp (a scratch operating-point deck,
+schematic). Two ways were tried:
+
+- Smaller loads in gm_cell, to bring the balance to cmc at vbp: 48/4 fixed centred the CM (897.8 to
+  907.7 mV) but raised the cmc loads' gm and took the output loop to 48.7 degrees at ff_hot
+  (cmfb_loop, cells extracted); 56/4 fixed with 12/2 on cmc gave 901 to 910 mV and 59.4 degrees.
+- A replica in cmfb_amp: MPXB's gate moves from vbp to vbc, a 12/2 lvt diode fed from vbn near the
+  cmc loads' own current density, so the amplifier balances where the loads need cmc. With the loads
+  left at 64/4 and 16/2 the CM sits at 890 to 907 mV (hd3 bench, cells extracted).
+
+We kept the replica, because the kick and margin work below was sized against those loads. The
+spread that is left (about 16 mV across corners) follows the tail-to-load ratio of gm_cell, which
+tracks imperfectly between NMOS and PMOS mirrors. More DC gain would shrink it but slows the kick
+at ss_cold.
+
+Kick recovery: saturation and the zero network
+----------------------------------------------
+
+After a 300 mV node-1 kick the amplifier sits saturated for about 0.35 us, and node 1 can only slew
+back at the cmc share's 4 uA into 4.7 pF. Meanwhile RZ drains gs toward vbq, so when cmc returns gs
+lands about 56 mV low, and node 1 undershoots and recovers on RZ CZ (162 ns). Trials, each on the
+schematic, with the kick time at ss_cold and at ff_hot_highrc:
+
+- The replica alone: 1.37 and 1.53 us. A lower DC gain as well (MPXB and MPYB 10/2): 1.35 and 1.51 us,
+  so a lower gain alone does not shorten the tail.
+- A faster zero (RZ 60 kohm, CZ 24 x 24 um, about 69 ns): ss_cold got worse (1.54 to 1.59 us).
+  cmc, wound up near 1.1 V, came back slowly because the collapsed fx node starved the xm mirror, and
+  node 1 overshot by more than 80 mV.
+- Larger sense tails (5.5/1, then 6.5/1) and sense pairs of 4/1 pull cmc back in time: 0.90 to 0.93
+  us, but the output loop fell to 54.2 degrees at ss_cold until MPXB and MPYB went to 27/2.
+- More DC gain (MPX and MPY 20 to 25 um, MPXB and MPYB 10 to 17 um) held the CM within 5 to 9 mV but
+  took the kick at ss_cold back to 1.11 to 1.30 us.
+
+The kept amplifier settles the kicks in at most 0.91 us with the cell extracted.
+
+Folding sources and MCY squeezed at ff_hot
+------------------------------------------
+
+At ff_hot vdd - cmc is only about 0.43 V. MPY at L = 2 took most of it (Vdsat about 0.27 V) and left
+the cascode MCY 12 to 14 mV under Vdsat (cmfb_headroom, schematic), already on the merged netlist. The
+folding sources and the vbq diode at L = 1, with vcp raised by a wider MBP (0.72/0.7), share the room
+so both keep at least 52 mV. MPXB and MPYB at 30/2 left the sources 46 mV at ff_hot_highrc, so they
+stay at 27/2.
 
 The level runs of the noise report
 ----------------------------------
