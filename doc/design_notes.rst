@@ -1181,7 +1181,8 @@ Without the integrating stage the amplifier's DC gain is set by MPYB, the cmc-dr
 MPY. A wider MPYB gives less gain and more margin at low frequency (cmfb_loop, tt, schematic): at
 2 um a DC gain of 5.0 and 39.6 degrees of least distance, at 4 um 2.57 and 46.3 degrees, at 6 um 1.69
 and 50.8 degrees. We kept 5/2 and doubled the sense tails, then trimmed them to 2.5/1, which gives a
-DC gain of 3.2 and the node-1 loop 48 to 59 degrees of least distance over the five corners.
+DC gain of 3.2 and the node-1 loop 48 to 59 degrees of least distance over the five corners. The
+kick work below later resized both.
 
 CM amplifier: folding sources squeezed at ff_hot_highrc
 -------------------------------------------------------
