@@ -111,7 +111,7 @@ datasheet:
 records: netlists layout model
 	@if [ -z "$(FIT)" ]; then signoff sim $(CONFIG) model --corner tt -j 1 --out build/records/fit || exit 1; fi
 	$(PYTHON) tools/model_records.py $(or $(FIT),build/records/fit/spec/model/tt/model_params.txt) build/records/runs \
-	  doc/model_records.txt doc/model_hd3_level.png
+	  doc/model_records.txt doc/model_hd3_level.png --label "$(or $(FIT_RUN),make records at commit $$(git rev-parse --short HEAD))"
 
 test:
 	$(PYTHON) -m pytest -q tests
