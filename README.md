@@ -89,8 +89,9 @@ table come from `signoff run` on each configuration at commit f8bcbd0.
 
 ## Results
 
-The figures come from `signoff run signoff/gmc_lpf2.toml` at commit f8bcbd0 (SIGNOFF PASS), with
-gm_cell and cmfb_amp extracted from their layouts and cgm_bias and sf_buffer on their schematics,
+The figures come from `signoff run signoff/gmc_lpf2.toml` at commit f8bcbd0 (SIGNOFF PASS), and
+the CI run of commit 9fc25b6 on a clean clone printed the same table. The runs had gm_cell and
+cmfb_amp extracted from their layouts and cgm_bias and sf_buffer on their schematics,
 over the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_cold_lowrc (1.62 V, -40 C, high and
 low passives), ff_hot (1.98 V, 85 C, low passives) and ff_hot_highrc (1.62 V, 85 C, high passives).
 "Worst" is the figure closest to its limit, at the corner named. The sign-off's own table marks each
@@ -140,8 +141,8 @@ The least margin over Vdsat of any tail, load or cascode of gm_cell over the ton
 node-2 loads at ss_cold) and of any tail 97.7 mV (ff_hot), from the hd3_headroom diagnostic deck on
 the schematic at the five corners, and every device of cmfb_amp keeps at least 52 mV
 (cmfb_headroom, schematic). After a wake with no
-tone, the output CM of both ss corners stays flat from 5 to 60 us (wake_long diagnostic deck,
-schematic).
+tone, the output CM stays at 891.4 mV at ss_cold and 891.9 mV at ss_cold_lowrc from 5 to 60 us,
+with no ringing (wake_long diagnostic deck, schematic).
 
 The two planted faults on the start-up injector are caught in the same run, and so is the planted
 fault in gm_cell's layout (tests/faults/gm_cell_degeneration_one_source.patch, a strap that joins
@@ -232,9 +233,9 @@ sign-off. `make noise`, `make records` and `make datasheet` write doc/noise.txt,
 doc/model_records.txt and the datasheet with its plots.
 
 CI runs .ci/run, which checks the tools, builds from source, runs `make test` and then `signoff run`
-on each configuration in signoff/, and prints the pending list. It took 608 s (about 10 minutes) on
-an 8-core machine, in the run of commit 64a79aa on a clean clone with an empty HOME. The model
-bench takes about 4 minutes of it.
+on each configuration in signoff/, and prints the pending list. It took 879 s (about 15 minutes) on
+an 8-core machine, in the run of commit 9fc25b6 on a clean clone with an empty HOME, and every
+configuration ended in SIGNOFF PASS. The model bench and the duty bench take the longest.
 
 ## Status
 
