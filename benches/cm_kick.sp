@@ -28,8 +28,9 @@ bk2n 0 xdut.xcore.n2n i = v(k2) * 1u
 .options reltol=1e-4
 
 .control
-save k1 k2 outp outn xdut.xcore.n1p xdut.xcore.n1n xdut.xcore.n2p xdut.xcore.n2n
+save k1 k2 outp outn xdut.xcore.rdy xdut.xcore.n1p xdut.xcore.n1n xdut.xcore.n2p xdut.xcore.n2n
 tran 1n 18u 0 5n
+let rdy = v(xdut.xcore.rdy)
 let kick_n1 = v(k1)
 let kick_n2 = v(k2)
 let cm_out = (v(outp) + v(outn)) / 2
@@ -37,6 +38,6 @@ let cm_n1 = (v(xdut.xcore.n1p) + v(xdut.xcore.n1n)) / 2
 let cm_n2 = (v(xdut.xcore.n2p) + v(xdut.xcore.n2n)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata cm_kick.txt kick_n1 kick_n2 cm_out cm_n1 cm_n2
+wrdata cm_kick.txt kick_n1 kick_n2 cm_out cm_n1 cm_n2 rdy
 .endc
 .end

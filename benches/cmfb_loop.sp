@@ -66,6 +66,7 @@ end
 * distance, because the grid can step over it.
 let dist_int = 180 / pi * abs(ph(-t_int)) + 360 * (mag(t_int) lt 1)
 let pm_min_int_deg = vecmin(dist_int)
+let peak_int = vecmax(mag(t_int))
 let re_int = real(t_int)
 let im_int = imag(t_int)
 let n180_int = 0
@@ -87,7 +88,10 @@ if n180_int gt 0
   let pm_min_int_deg = 0
   print gain_margin_int_db
 end
-print pm_min_int_deg
+* a loop that never reaches a gain of one gives no figure
+if peak_int ge 1
+  print pm_min_int_deg
+end
 alter iinj1 acmag = 0
 
 * output loop
@@ -120,6 +124,7 @@ end
 
 let dist_out = 180 / pi * abs(ph(-t_out)) + 360 * (mag(t_out) lt 1)
 let pm_min_out_deg = vecmin(dist_out)
+let peak_out = vecmax(mag(t_out))
 let re_out = real(t_out)
 let im_out = imag(t_out)
 let n180_out = 0
@@ -141,6 +146,9 @@ if n180_out gt 0
   let pm_min_out_deg = 0
   print gain_margin_out_db
 end
-print pm_min_out_deg
+* a loop that never reaches a gain of one gives no figure
+if peak_out ge 1
+  print pm_min_out_deg
+end
 .endc
 .end

@@ -34,7 +34,15 @@ wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
 setplot noise2
 print all > noise_sources.txt
 let onoise_uv = onoise_total * 1e6
-let vout_uv = onoise_uv
-print onoise_uv vout_uv
+print onoise_uv
+
+* a filter that does not pass its band gives no figure
+setplot noise1
+let gain_10k = onoise_spectrum[0] / inoise_spectrum[0]
+print gain_10k
+if (gain_10k gt 0.8) and (gain_10k lt 1.2)
+  let vout_uv = noise2.onoise_total * 1e6
+  print vout_uv
+end
 .endc
 .end

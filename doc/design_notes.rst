@@ -1337,3 +1337,16 @@ exits non-zero when a row is missed, and the upper levels miss the hd3 rows by d
 version of the target read that as a failed simulation. The target now waits for the level run
 without judging its exit status, and the report refuses a level run that left any level without its
 HD3 and gain.
+
+Own rows that a dead circuit could pass
+---------------------------------------
+
+On a last reading of the benches three own rows could pass a circuit that does not work. The least
+phase distance in cmfb_loop adds 360 degrees wherever the loop gain is under one, so a loop that
+never reaches a gain of one read over 360 degrees. The noise estimate of a filter that passes
+nothing reads near zero. And a bias that never raises rdy leaves every node on vhold through the
+kicks of cm_kick, which would read as a fast settling. cmfb_loop now prints no least distance for a
+loop without gain, noise.sp prints vout_uv only when the gain at 10 kHz (output over input-referred
+density) is within 0.8 to 1.2, and the kick post refuses a record in which rdy is low during the
+kicks. At tt and ss_cold the figures are unchanged (cmfb_loop, noise and cm_kick benches, cells
+extracted).

@@ -430,7 +430,8 @@ def test_post_kick_names_each_kick_and_the_worst(tmp_path):
     kick_n1 = np.where(time < 9e-6, kick * scale, 0.0)
     kick_n2 = np.where(time >= 9e-6, kick * scale, 0.0)
     write_wrdata(tmp_path / "cm_kick.txt", {"time": time, "kick_n1": kick_n1, "kick_n2": kick_n2,
-                                             "cm_out": trace, "cm_n1": trace, "cm_n2": trace})
+                                             "cm_out": trace, "cm_n1": trace, "cm_n2": trace,
+                                             "rdy": np.full(time.size, 1.8)})
     result = run_post("kick", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -478,3 +479,15 @@ def test_post_duty_prints_each_wake_and_the_worst(tmp_path):
 
 def test_post_duty_without_record_fails(tmp_path):
     assert run_post("duty", tmp_path).returncode != 0
+
+
+def test_post_kick_with_rdy_low_gives_no_figure(tmp_path):
+    time, trace, kick, _ = settling_record([0.1e-6, 0.3e-6, 0.05e-6, 0.2e-6], [0.03, 0.3, 0.03, 0.3])
+    kick_n1 = np.where(time < 9e-6, kick, 0.0)
+    kick_n2 = np.where(time >= 9e-6, kick, 0.0)
+    rdy = np.where(time < 5e-6, 1.8, 0.0)
+    write_wrdata(tmp_path / "cm_kick.txt", {"time": time, "kick_n1": kick_n1, "kick_n2": kick_n2,
+                                             "cm_out": trace, "cm_n1": trace, "cm_n2": trace, "rdy": rdy})
+    result = run_post("kick", tmp_path)
+    assert result.returncode != 0
+    assert "rdy is low" in result.stderr

@@ -241,6 +241,8 @@ def kick_settling(time, traces, kick_end, window_end, band=1e-3, tail=0.5e-6):
             continue
         settle = max(settle, last_time_outside(time_in, error, band, kick_end))
     return settle, excursion
+
+
 def duty_wakes(time, pd, vd_wake, vd_ref, cm_wake, cm_ref, vd_source, frequency):
     """Every wake of a record in which PD toggles, each judged by `wake_time`.
 

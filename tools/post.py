@@ -62,8 +62,13 @@ KICKS = ["kick_n1", "kick_n2"]
 
 
 def post_kick(folder, per_node=2):
-    data = read_wrdata(os.path.join(folder, "cm_kick.txt"), ["time"] + KICKS + TRACES)
+    data = read_wrdata(os.path.join(folder, "cm_kick.txt"), ["time", "rdy"] + KICKS + TRACES)
     time = data["time"]
+
+    # With rdy low the holds keep every node on vhold, which would read as a fast settling
+    first = min(pulse_intervals(time, data[column])[0][0] for column in KICKS)
+    if np.min(data["rdy"][time >= first]) < 0.5 * np.max(data["rdy"]):
+        raise MeasureError("rdy is low during the kicks, so the holds and not the loops set the common modes")
 
     # every kick, in time order, named by its node and its size within that node
     kicks = []
