@@ -90,7 +90,7 @@ table come from `signoff run` on each configuration at commit f8bcbd0.
 ## Results
 
 The figures come from `signoff run signoff/gmc_lpf2.toml` at commit f8bcbd0 (SIGNOFF PASS), and
-the CI run of commit 9fc25b6 on a clean clone printed the same table. The runs had gm_cell and
+the CI runs of commits 9fc25b6 and 0931e23 on clean clones printed the same table. The runs had gm_cell and
 cmfb_amp extracted from their layouts and cgm_bias and sf_buffer on their schematics,
 over the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_cold_lowrc (1.62 V, -40 C, high and
 low passives), ff_hot (1.98 V, 85 C, low passives) and ff_hot_highrc (1.62 V, 85 C, high passives).
@@ -233,9 +233,9 @@ sign-off. `make noise`, `make records` and `make datasheet` write doc/noise.txt,
 doc/model_records.txt and the datasheet with its plots.
 
 CI runs .ci/run, which checks the tools, builds from source, runs `make test` and then `signoff run`
-on each configuration in signoff/, and prints the pending list. It took 879 s (about 15 minutes) on
-an 8-core machine, in the run of commit 9fc25b6 on a clean clone with an empty HOME, and every
-configuration ended in SIGNOFF PASS. The model bench and the duty bench take the longest.
+on each configuration in signoff/, and prints the pending list. It took 640 s (about 11 minutes) on
+an 8-core machine, in the run of commit 0931e23 on a clean clone with an empty HOME (879 s for
+9fc25b6 on a busier machine), and every configuration ended in SIGNOFF PASS. The model bench and the duty bench take the longest.
 
 ## Status
 
