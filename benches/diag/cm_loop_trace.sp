@@ -23,6 +23,11 @@ cln outn 0 1p
 chbp xdut.vbp 0 1e-18
 chbn xdut.vbn 0 1e-18
 chc2 cmc2a 0 1e-18
+chc1 cmc1a 0 1e-18
+
+* common-mode kick into node 1 for the case with both amplifiers frozen, 1 uA for 50 ns a side
+ikickp 0 xdut.n1p dc 0 pulse(0 1u 1u 1n 1n 50n)
+ikickn 0 xdut.n1n dc 0 pulse(0 1u 1u 1n 1n 50n)
 
 vinj1 cmc1l cmc1a dc 0 ac 0
 iinj1 0 cmc1a dc 0 ac 0
@@ -97,7 +102,7 @@ alter iinj1 acmag = 0
 alter chbn c=1e-18
 
 * node-1 loop with the output loop opened: cmc2 held by 1 F
-alter chc2 c=1
+alter chc2 c=1e-6
 alter vinj1 acmag = 1
 ac dec 20 0.01 1g
 let tv = -v(cmc1a) / v(cmc1l)
@@ -115,7 +120,43 @@ meas ac int_out_open_phase0 find ph at=0.01
 meas ac int_out_open_phase_peak max ph
 meas ac int_out_open_fc when mag=0 fall=1
 meas ac int_out_open_phase_fc find ph at=int_out_open_fc
+
+* With both amplifiers frozen the node-1 CM has a right-half-plane pole, and the phase of the opened
+* node-1 loop rises through 180 degrees where its gain is |T|. Scaled below 1/|T| there, the loop
+* loses the encirclement that holds the pole, so 1/|T| is the least fraction of its gain that it must
+* keep while the output loop has none. With no such crossing it needs none.
+let int_least_fraction = 0
+let i = 0
+let last = length(ph) - 2
+while i le last
+  if (ph[i] lt 180) and (ph[i + 1] ge 180) and (mag[i] gt 0)
+    let crossing = mag[i] + (mag[i + 1] - mag[i]) * (180 - ph[i]) / (ph[i + 1] - ph[i])
+    let fraction = 10 ^ (-crossing / 20)
+    if fraction gt int_least_fraction
+      let int_least_fraction = fraction
+    end
+  end
+  let i = i + 1
+end
+print int_least_fraction
 alter iinj1 acmag = 0
+alter chc2 c=1e-18
+
+* both amplifiers frozen: cmc1 and cmc2 held by 1 uF from the operating point, node 1 kicked
+alter chc1 c=1e-6
+alter chc2 c=1e-6
+tran 10n 30u 0 10n
+let n1cm = (v(xdut.n1p) + v(xdut.n1n)) / 2
+meas tran n1cm_start find n1cm at=0.9u
+let drift = abs(n1cm - n1cm_start)
+meas tran drift_end find drift at=30u
+let frozen_drift_end_mv = drift_end * 1000
+print frozen_drift_end_mv
+meas tran t_10mv when drift=0.01 cross=last
+meas tran t_100mv when drift=0.1 cross=last
+let frozen_tau_us = (t_100mv - t_10mv) / ln(10) * 1e6
+print frozen_tau_us
+alter chc1 c=1e-18
 alter chc2 c=1e-18
 
 * output loop, nothing held
