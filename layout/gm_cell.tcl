@@ -144,16 +144,19 @@ proc pin {name layer x y} {
 }
 
 # Rows, bottom to top: tail, input pair, cascodes, loads. The degeneration halves stand upright
-# at the left, side by side.
+# at the left, side by side, between two dummy strips.
 set y_tail 6.0
 set y_pair 18.0
 set y_cascode 38.0
 set y_load_bottom 54.5
 set y_res 35.4
 
-# degeneration halves
-place R1 res_high_po_2p85 2.85 61 1 3.0 $y_res
-place R2 res_high_po_2p85 2.85 61 1 9.0 $y_res
+# degeneration halves with a dummy on each side. Both halves carry the tail current, so their
+# match sets the offset; the dummies give each half the same neighbours.
+place RD1 res_high_po_2p85 2.85 61 1 -9.0 $y_res
+place R1 res_high_po_2p85 2.85 61 1 -3.0 $y_res
+place R2 res_high_po_2p85 2.85 61 1 3.0 $y_res
+place RD2 res_high_po_2p85 2.85 61 1 9.0 $y_res
 
 # tail row, common-centroid about the diode, with a dummy at each end
 set tail_names {DT1 MT1 MT2 MTB MT3 MT4 DT2}
@@ -193,7 +196,7 @@ place MPT pfet_01v8_lvt 15 3 2 107.9 [expr {$y_load_bottom + 7.5}]
 
 # vss: ring metal of the tail row, the resistors and the pair row
 set y_vss [ring_y MT1]
-hwire metal1 0.8 112.5 $y_vss 0.3
+hwire metal1 -12.7 112.5 $y_vss 0.3
 set y_vss_pair [ring_y M1A]
 hwire metal1 12.5 71.0 $y_vss_pair 0.3
 vwire metal1 12.5 $y_vss $y_vss_pair 0.4
@@ -217,18 +220,25 @@ foreach name {MT1 MT2 MT3 MT4} {
 }
 to_gate MTB 1
 to_gate MTB 3
-hwire metal2 6.0 [strip_x MT4 3] $y_tail 0.3
-hwire metal2 3.0 14.5 $y_tail_p 0.3
-hwire metal2 9.0 15.5 $y_tail_n 0.3
+hwire metal2 0.0 [strip_x MT4 3] $y_tail 0.3
+hwire metal2 -3.0 14.5 $y_tail_p 0.3
+hwire metal2 3.0 15.5 $y_tail_n 0.3
 
 # degeneration: bottoms to tail_p and tail_n, tops joined on the tail, which runs down to the tail bar
-vwire metal2 3.0 [expr {$y_res - 31.5}] $y_tail_p 0.3
-via via1 3.0 [expr {$y_res - 31.5}]
-via via1 9.0 $y_tail_n
+vwire metal2 -3.0 [expr {$y_res - 31.5}] $y_tail_p 0.3
+via via1 -3.0 [expr {$y_res - 31.5}]
+via via1 3.0 $y_tail_n
 set y_top [expr {$y_res + 31.5}]
-hwire metal1 3.0 9.0 $y_top 0.4
-via via1 6.0 $y_top
-riser 6.0 $y_tail $y_top
+hwire metal1 -3.0 3.0 $y_top 0.4
+via via1 0.0 $y_top
+riser 0.0 $y_tail $y_top
+
+# dummies: both ends on vss, the top ones down the outside to the vss bar
+foreach {x x_out} {-9.0 -12.5 9.0 12.5} {
+    vwire metal1 $x $y_vss [expr {$y_res - 31.5}] 0.3
+    hwire metal1 $x $x_out $y_top 0.4
+    vwire metal1 $x_out $y_vss $y_top 0.4
+}
 
 # tail_bias from the tail gates out to the bias branch
 set y_tail_bias 10.6
