@@ -1,4 +1,4 @@
-* gmc_lpf2 noise estimate from .noise, output and input-referred, 10 kHz to 10 MHz
+* gmc_lpf2 noise estimate from .noise, output and input-referred, 10 kHz to 10 MHz and to 1 GHz
 .include spice/gmc_lpf2.spice
 
 .param vcm=0.9
@@ -36,13 +36,24 @@ print all > noise_sources.txt
 let onoise_uv = onoise_total * 1e6
 print onoise_uv
 
+* The sampler takes the whole band, so a second run integrates to 1 GHz. Its plots are noise3 and
+* noise4, whatever the first run left.
+noise v(outp,outn) vin dec 20 10k 1g 1
+setplot noise3
+wrdata noise_spectrum_wide.txt onoise_spectrum inoise_spectrum
+setplot noise4
+print all > noise_sources_wide.txt
+let onoise_wide_uv = onoise_total * 1e6
+print onoise_wide_uv
+
 * a filter that does not pass its band gives no figure
 setplot noise1
 let gain_10k = onoise_spectrum[0] / inoise_spectrum[0]
 print gain_10k
 if (gain_10k gt 0.8) and (gain_10k lt 1.2)
   let vout_uv = noise2.onoise_total * 1e6
-  print vout_uv
+  let vout_wide_uv = noise4.onoise_total * 1e6
+  print vout_uv vout_wide_uv
 end
 .endc
 .end
