@@ -1,4 +1,4 @@
-* sf_buffer small-signal gain and DC transfer into 1 pF per side
+* sf_buffer small-signal gain, DC transfer and own HD3 into 1 pF per side
 
 .param vincm=1.08
 
@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vpd pd 0 0
 
-* the buffer gets its vbn from the bias cell, each on its own supply source
+* the bias cell gives rdy, which closes the sink switches, each on its own supply source
 vbias vdd vddb 0
 xbias vddb vss pd pdb vbn vbp rdy rdyb vdd cgm_bias
 .nodeset v(xbias.loop_p)={vdd-0.75} v(xbias.loop_n)=0.63 v(xbias.pcas)={vdd-0.95} v(xbias.ncas)=0.85
@@ -26,24 +26,39 @@ cln outn 0 1p
 
 .control
 op
-let vbn_mv = 1000 * v(vbn)
+let rdy_mv = 1000 * v(rdy)
 let ibuf_ua = 1e6 * i(vbuf)
 let outcm_mv = 500 * (v(outp) + v(outn))
 let shift_mv = 1000 * v(cm) - outcm_mv
-print vbn_mv
+print rdy_mv
 
-* an unbiased buffer gets no figures
-if vbn_mv > 400 & vbn_mv < 1000 & ibuf_ua > 20
+* a buffer that is not released or not biased gets no figures
+if rdy_mv > 900 * v(vdd) & ibuf_ua > 20
   print ibuf_ua outcm_mv shift_mv
-  dc vdif -0.4 0.4 0.005
+
+  * The cubic term is a few ppm of the linear one, below the default tolerance, so the sweep
+  * runs tight. The odd part at two levels gives the linear and the cubic coefficient.
+  option reltol=1e-7 vntol=1e-10 abstol=1e-15
+  dc vdif -0.24 0.24 0.005
   let vod = v(outp) - v(outn)
-  let slope = deriv(vod)
-  meas dc gain_dc find slope at=0
-  meas dc vod_hi find vod at=0.12
-  meas dc vod_lo find vod at=-0.12
-  let gain_chord = (vod_hi - vod_lo) / 0.24
-  let compression_pct = 100 * (1 - gain_chord / gain_dc)
-  print gain_chord compression_pct
+  meas dc vod_p1 find vod at=0.12
+  meas dc vod_n1 find vod at=-0.12
+  meas dc vod_p2 find vod at=0.24
+  meas dc vod_n2 find vod at=-0.24
+  let odd1 = (vod_p1 - vod_n1) / 2
+  let odd2 = (vod_p2 - vod_n2) / 2
+  let cubic = (odd2 - 2 * odd1) / (0.24^3 - 2 * 0.12^3)
+  let gain_dc = (odd1 - cubic * 0.12^3) / 0.12
+
+  * own HD3 at the filter's test level, 200 mVpp differential at the output
+  let amplitude = 0.1 / gain_dc
+  let hd3_ratio = abs(cubic) * amplitude^2 / (4 * gain_dc)
+  print gain_dc cubic
+  if gain_dc > 0.6 & gain_dc < 1
+    let hd3_buf_dbc = 20 * log10(hd3_ratio + 1e-12)
+    print hd3_buf_dbc
+  end
+
   ac dec 50 10k 2g
   let h = v(outp) - v(outn)
   let hdb = db(h)

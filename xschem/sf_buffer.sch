@@ -15,6 +15,8 @@ C {ipin.sym} 800 -80 0 0 {name=p4 lab=inn}
 C {opin.sym} 700 0 0 0 {name=p5 lab=outp}
 C {opin.sym} 1500 0 0 0 {name=p6 lab=outn}
 C {ipin.sym} 160 160 0 0 {name=p7 lab=vbn}
+T {vbn is no longer used here: the sinks are resistors.
+The port stays for the macro's wiring.} 100 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -200 0 0 {name=l9 lab=rdyb}
 C {sky130_fd_pr/pfet_01v8.sym} 80 -200 0 0 {name=M1 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {10/0.35: drain switch, open in PD and through the hold.
@@ -25,12 +27,6 @@ hence the switch; L 0.9 is the top of its model bins} 250 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 100 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {1/0.15: holds
 outp at vss in PD} -120 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M5 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M6 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M7 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M8 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {5 x 6/1: vbn units, 50 uA for the 1 pF load} 220 250 0 0 0.2 0.2 {}
 N 100 -300 100 -230 {}
 N 100 -200 120 -200 {}
 N 120 -200 120 -300 {}
@@ -47,49 +43,17 @@ N 140 -80 140 400 {}
 N 100 -50 100 0 {}
 N 100 0 100 70 {}
 N 100 0 700 0 {}
-N 220 0 220 70 {}
-N 320 0 320 70 {}
-N 420 0 420 70 {}
-N 520 0 520 70 {}
-N 620 0 620 70 {}
 N 100 130 100 400 {}
 N 100 100 120 100 {}
 N 120 100 120 400 {}
 N 40 100 60 100 {}
 C {lab_pin.sym} 40 100 0 0 {name=l3 lab=pd}
-N 220 130 220 200 {}
-N 320 130 320 200 {}
-N 420 130 420 200 {}
-N 520 130 520 200 {}
-N 620 130 620 200 {}
-N 220 100 240 100 {}
-N 240 100 240 400 {}
-N 320 100 340 100 {}
-N 340 100 340 400 {}
-N 420 100 440 100 {}
-N 440 100 440 400 {}
-N 520 100 540 100 {}
-N 540 100 540 400 {}
-N 620 100 640 100 {}
-N 640 100 640 400 {}
-N 180 100 180 160 {}
-N 280 100 280 160 {}
-N 380 100 380 160 {}
-N 480 100 480 160 {}
-N 580 100 580 160 {}
-N 160 160 580 160 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=M9 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as M1} 960 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 880 -80 0 0 {name=M10 L=0.9 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 T {as M2} 1050 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 100 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as M3} 760 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M12 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M13 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M14 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M15 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M16 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {as M4 to M8} 1020 250 0 0 0.2 0.2 {}
 N 900 -300 900 -230 {}
 N 900 -200 920 -200 {}
 N 920 -200 920 -300 {}
@@ -107,41 +71,28 @@ N 940 -80 940 400 {}
 N 900 -50 900 0 {}
 N 900 0 900 70 {}
 N 900 0 1500 0 {}
-N 1020 0 1020 70 {}
-N 1120 0 1120 70 {}
-N 1220 0 1220 70 {}
-N 1320 0 1320 70 {}
-N 1420 0 1420 70 {}
 N 900 130 900 400 {}
 N 900 100 920 100 {}
 N 920 100 920 400 {}
 N 840 100 860 100 {}
 C {lab_pin.sym} 840 100 0 0 {name=l7 lab=pd}
-N 1020 130 1020 200 {}
-N 1120 130 1120 200 {}
-N 1220 130 1220 200 {}
-N 1320 130 1320 200 {}
-N 1420 130 1420 200 {}
-N 1020 100 1040 100 {}
-N 1040 100 1040 400 {}
-N 1120 100 1140 100 {}
-N 1140 100 1140 400 {}
-N 1220 100 1240 100 {}
-N 1240 100 1240 400 {}
-N 1320 100 1340 100 {}
-N 1340 100 1340 400 {}
-N 1420 100 1440 100 {}
-N 1440 100 1440 400 {}
-N 980 100 980 160 {}
-N 1080 100 1080 160 {}
-N 1180 100 1180 160 {}
-N 1280 100 1280 160 {}
-N 1380 100 1380 160 {}
-N 960 160 1380 160 {}
-C {lab_pin.sym} 960 160 0 0 {name=l8 lab=vbn}
 T {sink switches} 660 180 0 0 0.2 0.2 {}
-N 220 200 780 200 {}
-C {lab_wire.sym} 470 200 0 0 {name=l55 lab=sinkp}
+C {sky130_fd_pr/res_high_po.sym} 400 100 0 0 {name=R1 W=1.41 L=84 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {1.41/84 res_high_po, 19.7 kohm: 45 uA at the 0.9 V output.
+Its 4kT/R is a tenth of the channel noise of the
+vbn mirror it replaces, at 5% of the follower's gain} 440 60 0 0 0.2 0.2 {}
+N 400 0 400 70 {}
+N 400 130 400 200 {}
+N 380 100 360 100 {}
+C {lab_pin.sym} 360 100 0 0 {name=l57 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=R2 W=1.41 L=84 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {as R1} 1240 60 0 0 0.2 0.2 {}
+N 1200 0 1200 70 {}
+N 1200 130 1200 200 {}
+N 1180 100 1160 100 {}
+C {lab_pin.sym} 1160 100 0 0 {name=l58 lab=vss}
+N 400 200 780 200 {}
+C {lab_wire.sym} 600 200 0 0 {name=l55 lab=sinkp}
 N 780 200 780 230 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 260 0 0 {name=M17 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {8/0.15: sinks off until rdy,
@@ -152,8 +103,8 @@ N 780 290 780 320 {}
 C {lab_pin.sym} 780 320 0 0 {name=l51 lab=vss}
 N 780 260 800 260 {}
 C {lab_pin.sym} 800 260 0 1 {name=l52 lab=vss}
-N 1020 200 1580 200 {}
-C {lab_wire.sym} 1270 200 0 0 {name=l56 lab=sinkn}
+N 1200 200 1580 200 {}
+C {lab_wire.sym} 1400 200 0 0 {name=l56 lab=sinkn}
 N 1580 200 1580 230 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=M18 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as M17} 1600 300 0 0 0.2 0.2 {}
