@@ -22,6 +22,10 @@ op
 let idd_op_ua = -i(vdd) * 1e6
 print idd_op_ua
 
+* DC drop over the degeneration halves of the input cell, for the report's flicker note
+let deg_drop_mv = 500 * (v(xdut.xcore.xgin.tail_p) + v(xdut.xcore.xgin.tail_n) - 2 * v(xdut.xcore.xgin.tail))
+print deg_drop_mv
+
 noise v(outp,outn) vin dec 20 10k 10meg 1
 
 * densities in V/sqrt(Hz)
