@@ -9,8 +9,10 @@ at every corner. signoff/gmc_lpf2.toml aims the fault at the cutoff row, whose a
 shortest run that the Gm moves, and it is built with `make layout`, since every filter bench runs
 gm_cell extracted.
 
-The figures come from ``signoff run signoff/gmc_lpf2.toml`` at commit f8bcbd0 (faults, ac bench,
-gm_cell and cmfb_amp extracted from the patched and the committed layouts).
+The figures come from the ac bench (``signoff sim signoff/gmc_lpf2.toml ac --corner C``, gm_cell and
+cmfb_amp extracted) at commit 6f8b536, which has the dummy strips beside the degeneration halves and
+the resistor sinks in sf_buffer, once on the committed layout and once on a GDS built from the patched
+script.
 
 .. list-table::
    :header-rows: 1
@@ -20,26 +22,27 @@ gm_cell and cmfb_amp extracted from the patched and the committed layouts).
      - H(0) with the fault (dB)
      - Cutoff, committed layout (MHz)
    * - tt
-     - 25.63
+     - 24.83
      - -0.254
-     - 4.764
+     - 4.730
    * - ss_cold
-     - 16.67
-     - -0.255
-     - 3.676
+     - 15.70
+     - -0.256
+     - 3.632
    * - ff_hot
-     - 38.94
-     - -0.267
-     - 6.274
+     - 38.96
+     - -0.268
+     - 6.263
    * - ss_cold_lowrc
-     - 33.04
+     - 31.00
      - -0.259
-     - 6.333
+     - 6.254
    * - ff_hot_highrc
-     - 18.55
-     - -0.257
-     - 3.597
+     - 18.24
+     - -0.258
+     - 3.577
 
+At commit f8bcbd0, before the dummies and the resistor sinks, the same strap gave 16.67 to 38.94 MHz.
 On the second cut, with a tail on each source, the same strap gave 20.5 to 42.2 MHz.
 
 On the second cut a first version of the patch moved R2's lower end from tail_n to tail_p and left
