@@ -152,7 +152,7 @@ set y_load_bottom 54.5
 set y_res 35.4
 
 # degeneration halves with a dummy on each side. Both halves carry the tail current, so their
-# match sets the offset; the dummies give each half the same neighbours.
+# match sets the offset; the dummies give each half the same neighbors.
 place RD1 res_high_po_2p85 2.85 61 1 -9.0 $y_res
 place R1 res_high_po_2p85 2.85 61 1 -3.0 $y_res
 place R2 res_high_po_2p85 2.85 61 1 3.0 $y_res
@@ -233,7 +233,8 @@ hwire metal1 -3.0 3.0 $y_top 0.4
 via via1 0.0 $y_top
 riser 0.0 $y_tail $y_top
 
-# dummies: both ends on vss, the top ones down the outside to the vss bar
+# Dummies: both ends on vss, the top ones down the outside to the vss bar. LVS drops a device whose
+# terminals all sit on one net, so the schematic has no dummies.
 foreach {x x_out} {-9.0 -12.5 9.0 12.5} {
     vwire metal1 $x $y_vss [expr {$y_res - 31.5}] 0.3
     hwire metal1 $x $x_out $y_top 0.4
