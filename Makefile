@@ -1,6 +1,6 @@
 # gmc_lpf2 build and checks
 
-CELLS := cgm_bias gm_cell cmfb_amp sf_buffer
+CELLS := cgm_bias gm_cell cmfb_amp sf_buffer wake_hold
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/gmc_lpf2.toml
 BENCH ?= hd3

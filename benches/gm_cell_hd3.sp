@@ -3,6 +3,7 @@
 .include build/xschem/cgm_bias.spice
 .include build/xschem/cmfb_amp.spice
 .include build/xschem/sf_buffer.spice
+.include build/xschem/wake_hold.spice
 
 .param vcm=0.9 vamp=0.05
 

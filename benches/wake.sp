@@ -28,9 +28,13 @@ crn routn 0 1p
 .options reltol=1e-4
 
 .control
-save pd outp outn routp routn sp sn xwake.xcore.rdy xwake.xcore.n1p xwake.xcore.n1n xwake.xcore.n2p xwake.xcore.n2n
+save pd outp outn routp routn sp sn inp inn xwake.xcore.rdy xwake.xcore.n1p xwake.xcore.n1n xwake.xcore.n2p
++ xwake.xcore.n2n xref.xcore.n1p xref.xcore.n1n xref.xcore.n2p xref.xcore.n2n xwake.xcore.vref xref.xcore.vref
++ xwake.cmc1 xref.cmc1 xwake.cmc2 xref.cmc2
 tran 1n 7u 0 2n
-linearize pd outp outn routp routn sp sn xwake.xcore.rdy xwake.xcore.n1p xwake.xcore.n1n xwake.xcore.n2p xwake.xcore.n2n
+linearize pd outp outn routp routn sp sn inp inn xwake.xcore.rdy xwake.xcore.n1p xwake.xcore.n1n xwake.xcore.n2p
++ xwake.xcore.n2n xref.xcore.n1p xref.xcore.n1n xref.xcore.n2p xref.xcore.n2n xwake.xcore.vref xref.xcore.vref
++ xwake.cmc1 xref.cmc1 xwake.cmc2 xref.cmc2
 let vd_wake = v(outp) - v(outn)
 let vd_ref = v(routp) - v(routn)
 let cm_wake = (v(outp) + v(outn)) / 2
@@ -42,6 +46,18 @@ let pd = v(pd)
 let rdy = v(xwake.xcore.rdy)
 let n1cm = (v(xwake.xcore.n1p) + v(xwake.xcore.n1n)) / 2
 let n2cm = (v(xwake.xcore.n2p) + v(xwake.xcore.n2n)) / 2
-wrdata wake.txt pd vd_wake vd_ref cm_wake cm_ref vsource rdy n1cm n2cm
+
+* settled levels from the copy that never sleeps, and the input CM current of the waking copy
+let n1cm_ref = (v(xref.xcore.n1p) + v(xref.xcore.n1n)) / 2
+let n2cm_ref = (v(xref.xcore.n2p) + v(xref.xcore.n2n)) / 2
+let vref = v(xwake.xcore.vref)
+let vref_ref = v(xref.xcore.vref)
+let cmc1 = v(xwake.cmc1)
+let cmc1_ref = v(xref.cmc1)
+let cmc2 = v(xwake.cmc2)
+let cmc2_ref = v(xref.cmc2)
+let iin = (v(sp) - v(inp) + v(sn) - v(inn)) / 500
+wrdata wake.txt pd vd_wake vd_ref cm_wake cm_ref vsource rdy n1cm n2cm iin vref vref_ref n1cm_ref n2cm_ref
++ cmc1 cmc1_ref cmc2 cmc2_ref
 .endc
 .end

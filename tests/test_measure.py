@@ -10,7 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from measure import (MeasureError, crossings, duty_wakes, falling_edge, harmonics, hd3_dbc,  # noqa: E402
-                     last_time_outside, read_wrdata, rising_edge, wake_time, window_mean_peak)
+                     larger_magnitude, last_time_outside, read_wrdata, rising_edge, value_at, wake_time,
+                     window_mean_largest, window_mean_peak, window_min)
 
 F0 = 1e6
 STEP = 0.5e-9
@@ -140,6 +141,83 @@ def test_window_peak_of_a_record_shorter_than_the_window_fails():
     time = np.arange(0, 1e-6, 0.5e-9)
     with pytest.raises(MeasureError):
         window_mean_peak(time, np.ones_like(time), 0.995e-6, 10e-9)
+
+
+# levels at an instant, lowest level, input current
+
+def test_value_at_interpolates_a_ramp():
+    time = np.linspace(0, 1e-6, 11)
+    assert value_at(time, 2.0 * time / 1e-6, 0.25e-6) == pytest.approx(0.5)
+
+
+def test_value_at_outside_the_record_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        value_at(time, time, 1.5e-6)
+
+
+def test_window_min_reads_a_dip_and_ignores_what_lies_outside():
+    time = np.arange(0, 2e-6, 1e-9)
+    level = 0.9 - 0.2 * ((time > 0.3e-6) & (time < 0.4e-6)) - 0.1 * ((time > 1.0e-6) & (time < 1.1e-6))
+    assert window_min(time, level, 0.5e-6, 1.5e-6) == pytest.approx(0.8)
+    assert window_min(time, level, 0.2e-6, 1.5e-6) == pytest.approx(0.7)
+
+
+def test_window_min_takes_the_lower_of_two_dips_in_either_order():
+    time = np.arange(0, 2e-6, 1e-9)
+    first = (time > 0.6e-6) & (time < 0.7e-6)
+    second = (time > 1.2e-6) & (time < 1.3e-6)
+    early = 0.9 - np.where(first, 0.25, np.where(second, 0.1, 0.0))
+    late = 0.9 - np.where(first, 0.1, np.where(second, 0.25, 0.0))
+    assert window_min(time, early, 0.5e-6, 1.5e-6) == pytest.approx(0.65)
+    assert window_min(time, late, 0.5e-6, 1.5e-6) == pytest.approx(0.65)
+
+
+def test_window_min_of_an_empty_window_fails():
+    time = np.arange(0, 2e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        window_min(time, np.ones_like(time), 1.5e-6, 0.5e-6)
+
+
+def test_window_mean_largest_reads_either_sign():
+    time = np.arange(0, 2e-6, 0.5e-9)
+    pulse = (time > 0.6e-6) & (time < 0.7e-6)
+    assert window_mean_largest(time, np.where(pulse, 90e-6, 1e-6), 0.5e-6, 1.5e-6, 20e-9) == pytest.approx(90e-6, rel=1e-3)
+    assert window_mean_largest(time, np.where(pulse, -90e-6, 1e-6), 0.5e-6, 1.5e-6, 20e-9) == pytest.approx(90e-6, rel=1e-3)
+
+
+def test_window_mean_largest_counts_a_spike_by_its_charge_and_keeps_to_its_window():
+    time = np.arange(0, 2e-6, 0.1e-9)
+    spike = np.where((time >= 0.8e-6) & (time < 0.802e-6), 400e-6, 0.0)
+    assert window_mean_largest(time, spike, 0.5e-6, 1.5e-6, 20e-9) == pytest.approx(40e-6, rel=0.02)
+    assert window_mean_largest(time, spike, 0.9e-6, 1.5e-6, 20e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_window_mean_largest_takes_the_larger_of_two_pulses_in_either_order():
+    time = np.arange(0, 2e-6, 0.5e-9)
+    first = (time > 0.6e-6) & (time < 0.65e-6)
+    second = (time > 1.2e-6) & (time < 1.25e-6)
+    early = np.where(first, 30e-6, np.where(second, -12e-6, 0.0))
+    late = np.where(first, -12e-6, np.where(second, 30e-6, 0.0))
+    assert window_mean_largest(time, early, 0.5e-6, 1.5e-6, 20e-9) == pytest.approx(30e-6, rel=1e-3)
+    assert window_mean_largest(time, late, 0.5e-6, 1.5e-6, 20e-9) == pytest.approx(30e-6, rel=1e-3)
+
+
+def test_window_mean_largest_without_room_for_a_window_fails():
+    time = np.arange(0, 2e-6, 0.5e-9)
+    with pytest.raises(MeasureError):
+        window_mean_largest(time, np.ones_like(time), 0.5e-6, 0.51e-6, 20e-9)
+
+
+def test_larger_magnitude_in_either_order_and_sign():
+    assert larger_magnitude(0.03, -0.12) == pytest.approx(0.12)
+    assert larger_magnitude(-0.12, 0.03) == pytest.approx(0.12)
+    assert larger_magnitude(0.05, 0.02) == pytest.approx(0.05)
+
+
+def test_larger_magnitude_of_a_missing_value_fails():
+    with pytest.raises(MeasureError):
+        larger_magnitude(float("nan"), 0.1)
 
 
 # wake-up against a reference run
@@ -440,28 +518,71 @@ def test_post_kick_names_each_kick_and_the_worst(tmp_path):
     assert float(figures["excursion_max_mv"]) == pytest.approx(300, rel=1e-3)
 
 
+def wake_columns(time, pd, wake, reference, cm_wake, cm_ref, source, ready=1.0e-6):
+    rdy = np.where(time < ready, 0.0, 1.8)
+    early = time < ready + 20e-9
+    return {"time": time, "pd": pd, "vd_wake": wake, "vd_ref": reference, "cm_wake": cm_wake, "cm_ref": cm_ref,
+            "vsource": source, "rdy": rdy, "n1cm": np.where(early, 0.85, 0.9), "n2cm": np.where(early, 0.86, 1.1),
+            "iin": np.zeros_like(time), "vref": np.where(early, 0.88, 0.9), "vref_ref": np.full(time.size, 0.9),
+            "n1cm_ref": np.full(time.size, 0.9), "n2cm_ref": np.full(time.size, 1.1),
+            "cmc1": np.where(early, 1.03, 1.0), "cmc1_ref": np.full(time.size, 1.0),
+            "cmc2": np.where(early, 0.93, 1.0), "cmc2_ref": np.full(time.size, 1.0)}
+
+
+def wake_figures(tmp_path, columns):
+    write_wrdata(tmp_path / "wake.txt", columns)
+    result = run_post("wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.split("\n") if " = " in line)}
+
+
 def test_post_wake_reads_the_peak_and_the_levels_at_rdy(tmp_path):
     time, pd, wake, reference, cm_wake, cm_ref, source = wake_record(0.9e-6, 0.2e-6)
     cm_wake[(time > 1.2e-6) & (time < 1.25e-6)] = 1.1
-    rdy = np.where(time < 1.0e-6, 0.0, 1.8)
-    n1cm = np.where(time < 1.0e-6, 0.85, 0.9)
-    n2cm = np.where(time < 1.0e-6, 0.86, 1.1)
-    write_wrdata(tmp_path / "wake.txt", {"time": time, "pd": pd, "vd_wake": wake, "vd_ref": reference,
-                                         "cm_wake": cm_wake, "cm_ref": cm_ref, "vsource": source, "rdy": rdy,
-                                         "n1cm": n1cm, "n2cm": n2cm})
-    result = run_post("wake", tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
-    assert float(figures["t_wake_us"]) == pytest.approx(0.9, abs=0.002)
-    assert float(figures["cm_peak_v"]) == pytest.approx(1.1)
-    assert float(figures["t_rdy_us"]) == pytest.approx(0.5, abs=0.002)
-    assert float(figures["n2_at_rdy_v"]) == pytest.approx(0.98, abs=0.12)
+    figures = wake_figures(tmp_path, wake_columns(time, pd, wake, reference, cm_wake, cm_ref, source))
+    assert figures["t_wake_us"] == pytest.approx(0.9, abs=0.002)
+    assert figures["cm_peak_v"] == pytest.approx(1.1)
+    assert figures["t_rdy_us"] == pytest.approx(0.5, abs=0.002)
+    assert figures["n2_at_rdy_v"] == pytest.approx(0.98, abs=0.12)
+
+
+def test_post_wake_reads_the_errors_at_rdy_with_their_signs(tmp_path):
+    time, pd, wake, reference, cm_wake, cm_ref, source = wake_record(0.9e-6, 0.2e-6)
+    figures = wake_figures(tmp_path, wake_columns(time, pd, wake, reference, cm_wake, cm_ref, source))
+    assert figures["vref_rdy_mv"] == pytest.approx(-20, abs=0.01)
+    assert figures["n1_rdy_mv"] == pytest.approx(-50, abs=0.01)
+    assert figures["n2_rdy_mv"] == pytest.approx(-240, abs=0.01)
+    assert figures["cmc1_rdy_mv"] == pytest.approx(30, abs=0.01)
+    assert figures["cmc2_rdy_mv"] == pytest.approx(-70, abs=0.01)
+    assert figures["cmc_rdy_mv"] == pytest.approx(70, abs=0.01)
+
+
+def test_post_wake_reads_the_dip_after_rdy_and_the_input_current(tmp_path):
+    time, pd, wake, reference, cm_wake, cm_ref, source = wake_record(0.9e-6, 0.2e-6)
+    cm_wake[(time > 0.7e-6) & (time < 0.75e-6)] = 0.6
+    cm_wake[(time > 1.2e-6) & (time < 1.25e-6)] = 0.8
+    columns = wake_columns(time, pd, wake, reference, cm_wake, cm_ref, source)
+    columns["iin"] = np.where((time > 0.6e-6) & (time < 0.7e-6), -40e-6, 0.0)
+    columns["iin"][time > 1.5e-6] = 90e-6
+    figures = wake_figures(tmp_path, columns)
+    assert figures["cm_min_v"] == pytest.approx(0.8)
+    assert figures["hold_input_ua"] == pytest.approx(40, rel=1e-3)
+
+
+def test_post_wake_without_the_settled_levels_fails(tmp_path):
+    time, pd, wake, reference, cm_wake, cm_ref, source = wake_record(0.9e-6, 0.2e-6)
+    columns = wake_columns(time, pd, wake, reference, cm_wake, cm_ref, source)
+    del columns["cmc2_ref"]
+    write_wrdata(tmp_path / "wake.txt", columns)
+    assert run_post("wake", tmp_path).returncode != 0
 
 
 def test_post_wake_without_rdy_fails(tmp_path):
     time, pd, wake, reference, cm_wake, cm_ref, source = wake_record(0.9e-6, 0.2e-6)
-    write_wrdata(tmp_path / "wake.txt", {"time": time, "pd": pd, "vd_wake": wake, "vd_ref": reference,
-                                         "cm_wake": cm_wake, "cm_ref": cm_ref, "vsource": source})
+    columns = wake_columns(time, pd, wake, reference, cm_wake, cm_ref, source)
+    columns["rdy"] = np.zeros_like(time)
+    write_wrdata(tmp_path / "wake.txt", columns)
     assert run_post("wake", tmp_path).returncode != 0
 
 

@@ -10,6 +10,7 @@ PORTS = {
     "gm_cell": "vdd vss inp inn outp outn cmc vbp vbn",
     "cmfb_amp": "vdd vss senp senn vref cmc vbn vbp pd pdb",
     "sf_buffer": "vdd vss inp inn outp outn vbn pd vref rdy rdyb",
+    "wake_hold": "vdd vss pd rdy vbn vref vcopy vnode2",
 }
 
 
@@ -25,6 +26,6 @@ def test_no_multiplier_on_own_subcircuits():
     with open(os.path.join(ROOT, "spice", "gmc_lpf2.spice")) as handle:
         instances = [line.split() for line in handle if line[:1].lower() == "x"]
     mine = [fields for fields in instances if fields[-1] in own]
-    assert len(mine) == 9
+    assert len(mine) == 10
     for fields in mine:
         assert not any(field.lower().startswith("m=") for field in fields), " ".join(fields)

@@ -269,3 +269,46 @@ def duty_wakes(time, pd, vd_wake, vd_ref, cm_wake, cm_ref, vd_source, frequency)
         peak = float(np.max(cm_wake[keep & (time >= fall)]))
         wakes.append((float(fall), settle, peak))
     return wakes
+
+
+def value_at(time, signal, at):
+    """Value of `signal` at time `at`, by linear interpolation inside the record."""
+    time, signal = _record(time, signal, 2)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:.3e} s lies outside the record")
+    return float(np.interp(at, time, signal))
+
+
+def window_min(time, signal, start, end):
+    """Lowest value of `signal` from `start` to `end`, both ends interpolated."""
+    time, signal = _record(time, signal, 2)
+    if end < start or start < time[0] or end > time[-1]:
+        raise MeasureError(f"window {start:.3e} to {end:.3e} s is empty or outside the record")
+    inside = signal[(time > start) & (time < end)]
+    ends = np.interp([start, end], time, signal)
+    return float(np.min(np.concatenate([ends, inside])))
+
+
+def window_mean_largest(time, signal, start, end, width):
+    """Largest magnitude of the mean of `signal` over any window of `width` within `start` to `end`.
+
+    As in `window_mean_peak`, the mean comes from the running integral, so a short spike counts only
+    with its charge.
+    """
+    time, signal = _record(time, signal, 2)
+    if end - start < width or start < time[0] or end > time[-1]:
+        raise MeasureError(f"no window of {width:.3e} s fits between {start:.3e} and {end:.3e} s")
+
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (signal[1:] + signal[:-1]))])
+    ends = np.concatenate([[start + width, end], time[(time >= start + width) & (time <= end)],
+                           time[(time >= start) & (time <= end - width)] + width])
+    means = (np.interp(ends, time, charge) - np.interp(ends - width, time, charge)) / width
+    return float(np.max(np.abs(means)))
+
+
+def larger_magnitude(first, second):
+    """The larger of two magnitudes."""
+    values = np.array([first, second], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return float(np.max(np.abs(values)))

@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, duty_wakes, falling_edge, harmonics, hd3_dbc, kick_settling,  # noqa: E402
-                     last_time_outside, pulse_intervals, read_wrdata, rising_edge, wake_time, window_mean_peak)
+                     larger_magnitude, last_time_outside, pulse_intervals, read_wrdata, rising_edge, value_at,
+                     wake_time, window_mean_largest, window_mean_peak, window_min)
 
 TONE_HZ = 1e6
 
@@ -27,8 +28,9 @@ def post_hd3(folder, periods):
     print(f"gain_db = {20 * math.log10(out[1] / source[1]):.3f}")
 
 
-def post_wake(folder):
-    names = ["time", "pd", "vd_wake", "vd_ref", "cm_wake", "cm_ref", "vsource", "rdy", "n1cm", "n2cm"]
+def post_wake(folder, input_window=20e-9):
+    names = ["time", "pd", "vd_wake", "vd_ref", "cm_wake", "cm_ref", "vsource", "rdy", "n1cm", "n2cm",
+             "iin", "vref", "vref_ref", "n1cm_ref", "n2cm_ref", "cmc1", "cmc1_ref", "cmc2", "cmc2_ref"]
     data = read_wrdata(os.path.join(folder, "wake.txt"), names)
     time = data["time"]
     t_wake = wake_time(time, data["pd"], data["vd_wake"], data["vd_ref"], data["cm_wake"],
@@ -43,6 +45,18 @@ def post_wake(folder):
     print(f"t_rdy_us = {(ready - fall) * 1e6:.4f}")
     for name, column in (("n1_at_rdy_v", "n1cm"), ("n2_at_rdy_v", "n2cm"), ("out_at_rdy_v", "cm_wake")):
         print(f"{name} = {np.interp(ready, time, data[column]):.4f}")
+
+    # The copy that never sleeps gives the settled levels at the same instant
+    errors = {}
+    for name, column in (("vref", "vref"), ("n1", "n1cm"), ("n2", "n2cm"), ("cmc1", "cmc1"), ("cmc2", "cmc2")):
+        errors[name] = value_at(time, data[column], ready) - value_at(time, data[f"{column}_ref"], ready)
+        print(f"{name}_rdy_mv = {errors[name] * 1e3:.2f}")
+    print(f"cmc_rdy_mv = {larger_magnitude(errors['cmc1'], errors['cmc2']) * 1e3:.2f}")
+
+    settled = fall + t_wake
+    print(f"cm_min_v = {window_min(time, data['cm_wake'], ready, max(ready, settled)):.4f}")
+    current = window_mean_largest(time, data["iin"], fall, settled, input_window)
+    print(f"hold_input_ua = {current * 1e6:.3f}")
 
 
 def post_duty(folder):

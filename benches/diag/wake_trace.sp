@@ -1,4 +1,4 @@
-* Wake trace (diagnostic): the output CM, both node CMs, cmc2, cmc1, the bias lines, vref, vhold, rdy
+* Wake trace (diagnostic): the output CM, both node CMs, cmc2, cmc1, the bias lines, vref, both hold levels, rdy
 * and the timer ramp through a wake from a long PD and a wake after a 100 ns PD pulse at 6.5 us,
 * with the inputs at 0.9 V and no tone
 .include spice/gmc_lpf2.spice
@@ -28,7 +28,8 @@ let vbp = v(xdut.xcore.vbp)
 let cmc2 = v(xdut.cmc2)
 let cmc1 = v(xdut.cmc1)
 let vref = v(xdut.xcore.vref)
-let vhold = v(xdut.xcore.vhold)
+let vcopy = v(xdut.xcore.vcopy)
+let vnode2 = v(xdut.xcore.vnode2)
 let rdy = v(xdut.xcore.rdy)
 let ramp = v(xdut.xcore.xbias.ramp)
 let sense = v(xdut.xcore.xbias.sense)
@@ -39,6 +40,6 @@ meas tran cmc2_at_rdy find cmc2 at=t_rdy
 meas tran vref_min min vref from=0.5u to=10u
 set wr_singlescale
 set wr_vecnames
-wrdata wake_trace.txt outcm n2cm n1cm cmc2 cmc1 vbn vbp vref rdy ramp sense vhold
+wrdata wake_trace.txt outcm n2cm n1cm cmc2 cmc1 vbn vbp vref rdy ramp sense vcopy vnode2
 .endc
 .end
