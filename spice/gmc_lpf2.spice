@@ -17,9 +17,10 @@ xcref1 vref vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
 xcref2 vref vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
 
 * Hold sources for the wake, from PD falling until rdy: vcopy follows vref for node 1 and the
-* outputs, vnode2 sits one follower Vgs above it for node 2. Both are off in PD and once rdy is high.
+* outputs, vnode2 sits one follower Vgs above it for node 2, and the cell's own switches hold
+* cmc1 and cmc2 on replicas of cmfb_amp's balance level. All are off in PD and once rdy is high.
 * In PD node 1 is parked on vref and node 2 at vss through the cell.
-xhold vdd vss pd rdy vbn vref vcopy vnode2 wake_hold
+xhold vdd vss pd rdy vbn vref vcopy vnode2 cmc1_load cmc2_load wake_hold
 
 * first integrator: Gm (vin - vout) into C1
 xgin vdd vss inp inn n1p n1n cmc1_load vbp vbn gm_cell

@@ -398,3 +398,101 @@ N 3180 -30 3180 -10 {}
 C {lab_pin.sym} 3180 -10 0 0 {name=l136 lab=vss}
 N 3180 -60 3200 -60 {}
 C {lab_pin.sym} 3200 -60 0 1 {name=l137 lab=vss}
+T {cmc1 and cmc2 at their working levels} 3400 -560 0 0 0.3 0.3 {}
+T {each a copy of cmfb_amp's vbc replica,
+12/2 lvt diode on a 1.5/1 vbn sink, made
+twelve times wider at the same density:
+about 30 uA, so the amplifier's 11 uA
+output moves the level by 10 to 20 mV} 3400 -500 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -360 0 1 {name=p9 lab=cmc1}
+C {iopin.sym} -400 -320 0 1 {name=p10 lab=cmc2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -300 0 0 {name=MHD1 L=2 W=144 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -180 0 0 {name=MHS1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -60 0 0 {name=MHK1 L=1 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 -180 0 0 {name=MHN1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -60 0 0 {name=MHP1 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {drain switch: no current
+in PD or after rdy} 3560 -230 0 0 0.2 0.2 {}
+T {18/1: twelve 1.5/1 units} 3560 -20 0 0 0.2 0.2 {}
+T {gate pair onto cmc: 2/0.15 and 4/0.35
+lvt, about 1 kohm from 0.86 to 1.55 V.
+They add a few fF to the gates' 1 pF
+on the load side} 3780 -140 0 0 0.2 0.2 {}
+N 3520 -330 3520 -350 {}
+C {lab_pin.sym} 3520 -350 0 1 {name=l140 lab=vdd}
+N 3520 -300 3540 -300 {}
+C {lab_pin.sym} 3540 -300 0 1 {name=l141 lab=vdd}
+N 3480 -300 3460 -300 {}
+C {lab_pin.sym} 3460 -300 0 0 {name=l142 lab=vh1}
+N 3520 -270 3520 -210 {}
+C {lab_wire.sym} 3520 -240 0 0 {name=l143 lab=vh1}
+N 3480 -180 3460 -180 {}
+C {lab_pin.sym} 3460 -180 0 0 {name=l144 lab=en}
+N 3520 -180 3540 -180 {}
+C {lab_pin.sym} 3540 -180 0 1 {name=l145 lab=vss}
+N 3520 -150 3520 -90 {}
+C {lab_wire.sym} 3520 -120 0 0 {name=l146 lab=hk1}
+N 3480 -60 3460 -60 {}
+C {lab_pin.sym} 3460 -60 0 0 {name=l147 lab=vbn}
+N 3520 -60 3540 -60 {}
+C {lab_pin.sym} 3540 -60 0 1 {name=l148 lab=vss}
+N 3520 -30 3520 -10 {}
+C {lab_pin.sym} 3520 -10 0 0 {name=l149 lab=vss}
+N 3720 -210 3720 -230 {}
+C {lab_pin.sym} 3720 -230 0 1 {name=l150 lab=cmc1}
+N 3680 -180 3660 -180 {}
+C {lab_pin.sym} 3660 -180 0 0 {name=l151 lab=en}
+N 3720 -180 3740 -180 {}
+C {lab_pin.sym} 3740 -180 0 1 {name=l152 lab=vss}
+N 3720 -150 3720 -130 {}
+C {lab_pin.sym} 3720 -130 0 1 {name=l153 lab=vh1}
+N 3720 -90 3720 -110 {}
+C {lab_pin.sym} 3720 -110 0 1 {name=l154 lab=cmc1}
+N 3680 -60 3660 -60 {}
+C {lab_pin.sym} 3660 -60 0 0 {name=l155 lab=enb}
+N 3720 -60 3740 -60 {}
+C {lab_pin.sym} 3740 -60 0 1 {name=l156 lab=vdd}
+N 3720 -30 3720 -10 {}
+C {lab_pin.sym} 3720 -10 0 1 {name=l157 lab=vh1}
+T {the same for cmc2} 4100 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -300 0 0 {name=MHD2 L=2 W=144 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 -180 0 0 {name=MHS2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 -60 0 0 {name=MHK2 L=1 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4300 -180 0 0 {name=MHN2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -60 0 0 {name=MHP2 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 4120 -330 4120 -350 {}
+C {lab_pin.sym} 4120 -350 0 1 {name=l160 lab=vdd}
+N 4120 -300 4140 -300 {}
+C {lab_pin.sym} 4140 -300 0 1 {name=l161 lab=vdd}
+N 4080 -300 4060 -300 {}
+C {lab_pin.sym} 4060 -300 0 0 {name=l162 lab=vh2}
+N 4120 -270 4120 -210 {}
+C {lab_wire.sym} 4120 -240 0 0 {name=l163 lab=vh2}
+N 4080 -180 4060 -180 {}
+C {lab_pin.sym} 4060 -180 0 0 {name=l164 lab=en}
+N 4120 -180 4140 -180 {}
+C {lab_pin.sym} 4140 -180 0 1 {name=l165 lab=vss}
+N 4120 -150 4120 -90 {}
+C {lab_wire.sym} 4120 -120 0 0 {name=l166 lab=hk2}
+N 4080 -60 4060 -60 {}
+C {lab_pin.sym} 4060 -60 0 0 {name=l167 lab=vbn}
+N 4120 -60 4140 -60 {}
+C {lab_pin.sym} 4140 -60 0 1 {name=l168 lab=vss}
+N 4120 -30 4120 -10 {}
+C {lab_pin.sym} 4120 -10 0 0 {name=l169 lab=vss}
+N 4320 -210 4320 -230 {}
+C {lab_pin.sym} 4320 -230 0 1 {name=l170 lab=cmc2}
+N 4280 -180 4260 -180 {}
+C {lab_pin.sym} 4260 -180 0 0 {name=l171 lab=en}
+N 4320 -180 4340 -180 {}
+C {lab_pin.sym} 4340 -180 0 1 {name=l172 lab=vss}
+N 4320 -150 4320 -130 {}
+C {lab_pin.sym} 4320 -130 0 1 {name=l173 lab=vh2}
+N 4320 -90 4320 -110 {}
+C {lab_pin.sym} 4320 -110 0 1 {name=l174 lab=cmc2}
+N 4280 -60 4260 -60 {}
+C {lab_pin.sym} 4260 -60 0 0 {name=l175 lab=enb}
+N 4320 -60 4340 -60 {}
+C {lab_pin.sym} 4340 -60 0 1 {name=l176 lab=vdd}
+N 4320 -30 4320 -10 {}
+C {lab_pin.sym} 4320 -10 0 1 {name=l177 lab=vh2}

@@ -35,5 +35,11 @@ T {vcopy} 55 -56 0 1 0.15 0.15 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=vnode2 dir=out}
 L 4 80 -30 60 -30 {}
 T {vnode2} 55 -36 0 1 0.15 0.15 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=cmc1 dir=inout}
+L 4 80 -10 60 -10 {}
+T {cmc1} 55 -16 0 1 0.15 0.15 {}
+B 5 77.5 7.5 82.5 12.5 {name=cmc2 dir=inout}
+L 4 80 10 60 10 {}
+T {cmc2} 55 4 0 1 0.15 0.15 {}
 T {@symname} -40 -90 0 0 0.2 0.2 {}
 T {@name} -40 95 0 0 0.2 0.2 {}
