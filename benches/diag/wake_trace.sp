@@ -1,4 +1,4 @@
-* Wake trace (diagnostic): the output CM, both node CMs, cmc2, cmc1, the bias lines, vref, both hold levels, rdy
+* Wake trace (diagnostic): the output CM, both node CMs, cmc2, cmc1, the bias lines, vref, the hold levels, rdy
 * and the timer ramp through a wake from a long PD and a wake after a 100 ns PD pulse at 6.5 us,
 * with the inputs at 0.9 V and no tone
 .include spice/gmc_lpf2.spice
@@ -30,6 +30,8 @@ let cmc1 = v(xdut.cmc1)
 let vref = v(xdut.xcore.vref)
 let vcopy = v(xdut.xcore.vcopy)
 let vnode2 = v(xdut.xcore.vnode2)
+let vhold1 = v(xdut.xcore.xhold.vh1)
+let vhold2 = v(xdut.xcore.xhold.vh2)
 let rdy = v(xdut.xcore.rdy)
 let ramp = v(xdut.xcore.xbias.ramp)
 let sense = v(xdut.xcore.xbias.sense)
@@ -37,9 +39,10 @@ meas tran n1_at_rdy find n1cm at=t_rdy
 meas tran n2_at_rdy find n2cm at=t_rdy
 meas tran out_at_rdy find outcm at=t_rdy
 meas tran cmc2_at_rdy find cmc2 at=t_rdy
+meas tran cmc1_at_rdy find cmc1 at=t_rdy
 meas tran vref_min min vref from=0.5u to=10u
 set wr_singlescale
 set wr_vecnames
-wrdata wake_trace.txt outcm n2cm n1cm cmc2 cmc1 vbn vbp vref rdy ramp sense vcopy vnode2
+wrdata wake_trace.txt outcm n2cm n1cm cmc2 cmc1 vbn vbp vref rdy ramp sense vcopy vnode2 vhold1 vhold2
 .endc
 .end
