@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vpd pd 0 0
 
-* the bias cell gives rdy, which closes the sink switches, each on its own supply source
+* the bias cell gives pdb, which closes the drain and sink switches, and rdy, which opens the output holds
 vbias vdd vddb 0
 xbias vddb vss pd pdb vbn vbp rdy rdyb vdd cgm_bias
 .nodeset v(xbias.loop_p)={vdd-0.75} v(xbias.loop_n)=0.63 v(xbias.pcas)={vdd-0.95} v(xbias.ncas)=0.85
@@ -20,7 +20,7 @@ einn sn cm d 0 -0.5
 rsp sp inp 500
 rsn sn inn 500
 vbuf vdd vddbuf 0
-xbuf vddbuf vss inp inn outp outn vbn pd cm rdy rdyb sf_buffer
+xbuf vddbuf vss inp inn outp outn pd cm rdy pdb sf_buffer
 clp outp 0 1p
 cln outn 0 1p
 

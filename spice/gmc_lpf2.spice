@@ -70,9 +70,8 @@ xc2p2 n2p vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
 xc2n1 n2n vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
 xc2n2 n2n vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
 
-* output buffer
-* the buffer holds its outputs on vcopy until rdy
-xbuf vdd vss n2p n2n outp outn vbn pd vcopy rdy rdyb sf_buffer
+* output buffer: the followers run from PD falling, and their outputs stay on vcopy until rdy
+xbuf vdd vss n2p n2n outp outn pd vcopy rdy pdb sf_buffer
 
 * wire loads between blocks, estimated
 cw_n1p n1p vss 40f

@@ -14,12 +14,9 @@ C {ipin.sym} 0 -80 0 0 {name=p3 lab=inp}
 C {ipin.sym} 800 -80 0 0 {name=p4 lab=inn}
 C {opin.sym} 700 0 0 0 {name=p5 lab=outp}
 C {opin.sym} 1500 0 0 0 {name=p6 lab=outn}
-C {ipin.sym} 160 160 0 0 {name=p7 lab=vbn}
-T {vbn is no longer used here: the sinks are resistors.
-The port stays for the macro's wiring.} 100 200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -200 0 0 {name=l9 lab=rdyb}
+C {lab_pin.sym} 0 -200 0 0 {name=l9 lab=pd}
 C {sky130_fd_pr/pfet_01v8.sym} 80 -200 0 0 {name=M1 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {10/0.35: drain switch, open in PD and through the hold.
+T {10/0.35: drain switch, open in PD.
 L 0.35 because 0.15 leaks at ff_hot with Vgs = 0} 160 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 80 -80 0 0 {name=M2 L=0.9 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 T {40/0.9 nf 4 native follower: conducts at Vgs = 0,
@@ -58,7 +55,7 @@ N 900 -300 900 -230 {}
 N 900 -200 920 -200 {}
 N 920 -200 920 -300 {}
 N 840 -200 860 -200 {}
-C {lab_pin.sym} 840 -200 0 0 {name=l4 lab=rdyb}
+C {lab_pin.sym} 840 -200 0 0 {name=l4 lab=pd}
 N 900 -170 900 -150 {}
 N 900 -150 900 -110 {}
 C {lab_wire.sym} 900 -130 0 0 {name=l5 lab=dn}
@@ -95,10 +92,10 @@ N 400 200 780 200 {}
 C {lab_wire.sym} 600 200 0 0 {name=l55 lab=sinkp}
 N 780 200 780 230 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 260 0 0 {name=M17 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8/0.15: sinks off until rdy,
+T {8/0.15: sinks off in PD,
 a few mV at 50 uA} 800 300 0 0 0.2 0.2 {}
 N 740 260 720 260 {}
-C {lab_pin.sym} 720 260 0 0 {name=l10 lab=rdy}
+C {lab_pin.sym} 720 260 0 0 {name=l10 lab=pdb}
 N 780 290 780 320 {}
 C {lab_pin.sym} 780 320 0 0 {name=l51 lab=vss}
 N 780 260 800 260 {}
@@ -109,7 +106,7 @@ N 1580 200 1580 230 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=M18 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as M17} 1600 300 0 0 0.2 0.2 {}
 N 1540 260 1520 260 {}
-C {lab_pin.sym} 1520 260 0 0 {name=l11 lab=rdy}
+C {lab_pin.sym} 1520 260 0 0 {name=l11 lab=pdb}
 N 1580 290 1580 320 {}
 C {lab_pin.sym} 1580 320 0 0 {name=l53 lab=vss}
 N 1580 260 1600 260 {}
@@ -124,9 +121,9 @@ C {lab_pin.sym} 1640 -280 0 1 {name=l13 lab=vref}
 C {ipin.sym} 1600 -240 0 0 {name=p10 lab=rdy}
 N 1600 -240 1640 -240 {}
 C {lab_pin.sym} 1640 -240 0 1 {name=l14 lab=rdy}
-C {ipin.sym} 1600 -200 0 0 {name=p11 lab=rdyb}
+C {ipin.sym} 1600 -200 0 0 {name=p11 lab=pdb}
 N 1600 -200 1640 -200 {}
-C {lab_pin.sym} 1640 -200 0 1 {name=l15 lab=rdyb}
+C {lab_pin.sym} 1640 -200 0 1 {name=l15 lab=pdb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -60 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -60 0 0 {name=M20 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt 2/0.15 and 4/0.35: outp to vref.

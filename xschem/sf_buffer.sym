@@ -29,9 +29,6 @@ T {outp} 55 -56 0 1 0.15 0.15 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=outn dir=out}
 L 4 80 -30 60 -30 {}
 T {outn} 55 -36 0 1 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=vbn dir=in}
-L 4 -80 30 -60 30 {}
-T {vbn} -55 24 0 0 0.15 0.15 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=pd dir=in}
 L 4 -80 50 -60 50 {}
 T {pd} -55 44 0 0 0.15 0.15 {}
@@ -41,8 +38,8 @@ T {vref} -55 64 0 0 0.15 0.15 {}
 B 5 -82.5 87.5 -77.5 92.5 {name=rdy dir=in}
 L 4 -80 90 -60 90 {}
 T {rdy} -55 84 0 0 0.15 0.15 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=rdyb dir=in}
+B 5 -82.5 107.5 -77.5 112.5 {name=pdb dir=in}
 L 4 -80 110 -60 110 {}
-T {rdyb} -55 104 0 0 0.15 0.15 {}
+T {pdb} -55 104 0 0 0.15 0.15 {}
 T {@symname} -40 -90 0 0 0.2 0.2 {}
 T {@name} -40 135 0 0 0.2 0.2 {}

@@ -339,13 +339,13 @@ T {drain switch: the native
 conducts at Vgs = 0} 2780 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2700 -180 0 0 {name=MR L=0.9 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 T {8/0.9 native at the follower's length
-and density: 10 uA in 8 um against
-50 uA in 40 um, body at vss as there} 2780 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -60 0 0 {name=MRK L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2840 -60 0 0 {name=MRK2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {6/1: one vbn unit, as the follower's
-sinks. 0.42/2 from nb, about 1 uA, keeps
-the replica on before vbn is up} 2620 0 0 0 0.2 0.2 {}
+and density: 9 uA in 8 um against
+45 uA in 40 um, body at vss as there} 2780 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2720 -60 0 0 {name=RRK W=1.41 L=420 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {1.41/420: five times the follower's
+1.41/84 sink for a fifth of its width,
+so the density holds at every corner,
+with no wait for vbn} 2620 0 0 0 0.2 0.2 {}
 N 2720 -330 2720 -350 {}
 C {lab_pin.sym} 2720 -350 0 1 {name=l110 lab=vdd}
 N 2720 -300 2740 -300 {}
@@ -360,21 +360,12 @@ N 2720 -180 2740 -180 {}
 C {lab_pin.sym} 2740 -180 0 1 {name=l115 lab=vss}
 N 2720 -150 2720 -120 {}
 N 2720 -120 2720 -90 {}
-N 2720 -120 2860 -120 {}
-N 2860 -120 2860 -90 {}
-C {lab_wire.sym} 2790 -120 0 0 {name=l116 lab=vrs}
-N 2680 -60 2660 -60 {}
-C {lab_pin.sym} 2660 -60 0 0 {name=l117 lab=vbn}
+N 2720 -120 2780 -120 {}
+C {lab_pin.sym} 2780 -120 0 1 {name=l116 lab=vrs}
+N 2700 -60 2660 -60 {}
+C {lab_pin.sym} 2660 -60 0 0 {name=l117 lab=vss}
 N 2720 -30 2720 -10 {}
 C {lab_pin.sym} 2720 -10 0 0 {name=l118 lab=vss}
-N 2720 -60 2740 -60 {}
-C {lab_pin.sym} 2740 -60 0 1 {name=l119 lab=vss}
-N 2820 -60 2800 -60 {}
-C {lab_pin.sym} 2800 -60 0 0 {name=l120 lab=nb}
-N 2860 -30 2860 -10 {}
-C {lab_pin.sym} 2860 -10 0 0 {name=l121 lab=vss}
-N 2860 -60 2880 -60 {}
-C {lab_pin.sym} 2880 -60 0 1 {name=l122 lab=vss}
 T {park vcopy at vref and vnode2 at vss in PD} 3000 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3020 -60 0 0 {name=MKC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3160 -60 0 0 {name=MKN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
