@@ -45,7 +45,7 @@ cln3 routn 0 1p
 .options method=gear
 
 .control
-save pd i(vblive) i(vbpd) i(vbramp)
+save pd vddr xpd.rdy xramp.rdy i(vblive) i(vbpd) i(vbramp)
 op
 let iref_op = i(vblive)
 tran 2n 23u 0 10n
@@ -53,8 +53,11 @@ let iref_pd = i(vbpd)
 let iref_ramp = i(vbramp)
 let iref_live = vector(length(time)) * 0 + op1.iref_op
 let pd = v(pd)
+let vdd_ramp = v(vddr)
+let rdy_pd = v(xpd.rdy)
+let rdy_ramp = v(xramp.rdy)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt pd iref_pd iref_ramp iref_live
+wrdata startup.txt pd iref_pd iref_ramp iref_live vdd_ramp rdy_pd rdy_ramp
 .endc
 .end

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from measure import (MeasureError, crossings, duty_wakes, falling_edge, harmonics, hd3_dbc,  # noqa: E402
-                     last_time_outside, read_wrdata, rising_edge, wake_time, window_mean_peak)
+                     last_rise, last_time_outside, read_wrdata, rising_edge, wake_time, window_mean_peak)
 
 F0 = 1e6
 STEP = 0.5e-9
@@ -303,7 +303,7 @@ def test_post_hd3_without_record_fails(tmp_path):
     assert run_post("hd3", tmp_path).returncode != 0
 
 
-def startup_record(folder, live, settle, ramp_value, dead=False, overshoot=1.0):
+def startup_record(folder, live, settle, ramp_value, dead=False, overshoot=1.0, rdy_at=None, rdy_vdd=1.2):
     time = np.arange(0, 23e-6, 5e-9)
     pd = np.where(time < 0.5e-6, 1.8, 0.0)
     current = np.where(time < 0.5e-6 + settle, 0.0, live)
@@ -311,8 +311,12 @@ def startup_record(folder, live, settle, ramp_value, dead=False, overshoot=1.0):
     if dead:
         current = np.full_like(time, 1e-12)
     ramp = np.where(time < 21e-6, 0.0, ramp_value)
+    vdd_ramp = np.minimum(time / 20e-6, 1.0) * 1.8
+    rdy_pd = np.zeros_like(time) if rdy_at is None else np.where(time < 0.5e-6 + rdy_at, 0.0, 1.8)
+    rdy_ramp = np.zeros_like(time) if rdy_at is None else np.where(vdd_ramp < rdy_vdd, 0.0, vdd_ramp)
     write_wrdata(folder / "startup.txt", {"time": time, "pd": pd, "iref_pd": current, "iref_ramp": ramp,
-                                          "iref_live": np.full_like(time, live)})
+                                          "iref_live": np.full_like(time, live), "vdd_ramp": vdd_ramp,
+                                          "rdy_pd": rdy_pd, "rdy_ramp": rdy_ramp})
 
 
 def test_post_startup_reads_settling_and_ramp(tmp_path):
@@ -342,6 +346,48 @@ def test_post_startup_of_a_dead_reference_fails_both_rows(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
     assert float(figures["t_start_us"]) == pytest.approx(22.5, abs=0.01)
     assert float(figures["ramp_ratio"]) < 0.01
+
+
+def test_post_startup_reads_the_reference_at_rdy(tmp_path):
+    # rdy inside the 50 ns overshoot of 1.2 times live, then after it
+    startup_record(tmp_path, 40e-6, 0.3e-6, 40e-6, overshoot=1.2, rdy_at=0.32e-6, rdy_vdd=1.1)
+    result = run_post("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
+    assert float(figures["rdy_bias_pct"]) == pytest.approx(20.0, abs=0.01)
+    assert float(figures["t_rdy_us"]) == pytest.approx(0.32, abs=0.006)
+    assert float(figures["vdd_rdy_v"]) == pytest.approx(1.1, abs=0.01)
+
+    startup_record(tmp_path, 40e-6, 0.3e-6, 40e-6, overshoot=1.2, rdy_at=0.4e-6)
+    figures = dict(line.split(" = ") for line in run_post("startup", tmp_path).stdout.split("\n") if " = " in line)
+    assert float(figures["rdy_bias_pct"]) == pytest.approx(0.0, abs=0.01)
+
+
+def test_post_startup_gives_no_rdy_figures_when_rdy_stays_low(tmp_path):
+    startup_record(tmp_path, 40e-6, 0.42e-6, 39.6e-6)
+    result = run_post("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "t_start_us" in result.stdout
+    assert "rdy_bias_pct" not in result.stdout and "vdd_rdy_v" not in result.stdout
+
+
+def test_last_rise_takes_the_edge_after_an_early_glitch():
+    time = np.linspace(0, 10e-6, 2001)
+    supply = np.minimum(time / 5e-6, 1.0) * 1.8
+    rdy = np.where((time > 1e-6) & (time < 1.5e-6), supply, 0.0)
+    rdy = np.where(time > 3e-6, supply, rdy)
+    assert last_rise(time, rdy, supply, 0.0) == pytest.approx(3e-6, abs=1e-8)
+    assert np.interp(last_rise(time, rdy, supply, 0.0), time, supply) == pytest.approx(1.08, abs=0.01)
+
+
+def test_last_rise_refuses_a_signal_that_ends_low_or_a_short_supply():
+    time = np.linspace(0, 10e-6, 2001)
+    supply = np.full_like(time, 1.8)
+    rdy = np.where((time > 1e-6) & (time < 9e-6), 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        last_rise(time, rdy, supply, 0.0)
+    with pytest.raises(MeasureError):
+        last_rise(time, np.full_like(time, 1.8), supply[:-1], 0.0)
 
 
 def test_post_startup_refuses_a_dead_live_value(tmp_path):

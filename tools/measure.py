@@ -134,6 +134,21 @@ def window_mean_peak(time, signal, start, width):
     return float(np.max(means))
 
 
+def centred_mean(time, signal, width):
+    """Mean of `signal` over a window of `width` centred on each sample and each window edge.
+
+    Returns the times and the means, where a full window fits. Used to keep sub-nanosecond edges of logic that shares the
+    supply out of a settling measure.
+    """
+    time, signal = _record(time, signal, 2)
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (signal[1:] + signal[:-1]))])
+    centres = np.union1d(time, np.concatenate([time - width / 2, time + width / 2]))
+    centres = centres[(centres >= time[0] + width / 2) & (centres <= time[-1] - width / 2)]
+    if centres.size < 2:
+        raise MeasureError(f"record shorter than one window of {width:.3e} s")
+    return centres, (np.interp(centres + width / 2, time, charge) - np.interp(centres - width / 2, time, charge)) / width
+
+
 def falling_edge(time, signal, threshold):
     """Time of the first falling crossing of `threshold`."""
     signal = np.asarray(signal, dtype=float)
@@ -165,6 +180,26 @@ def rising_edge(time, signal, threshold, after):
     if rising.size == 0:
         raise MeasureError(f"no rising edge after {after:.3e} s")
     return float(rising[0])
+
+
+def last_rise(time, signal, supply, after, fraction=0.5):
+    """Time of the last rising crossing of `fraction` of the supply at or after `after`.
+
+    The supply may move (a ramp), so the threshold moves with it. The signal must end above it, so a
+    logic output that never rises, or falls again, gives no time.
+    """
+    time, signal = _record(time, signal, 2)
+    supply = np.asarray(supply, dtype=float)
+    if supply.size != time.size:
+        raise MeasureError("supply and signal of unequal length")
+    margin = signal - fraction * supply
+    if margin[-1] <= 0:
+        raise MeasureError("signal ends low")
+    rising, _ = crossings(time, margin, 0.0)
+    rising = rising[rising >= after]
+    if rising.size == 0:
+        raise MeasureError(f"no rising edge after {after:.3e} s")
+    return float(rising[-1])
 
 
 def wake_time(time, pd, vd_wake, vd_ref, cm_wake, cm_ref, vd_source, frequency,

@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, duty_wakes, falling_edge, harmonics, hd3_dbc, kick_settling,  # noqa: E402
-                     last_time_outside, pulse_intervals, read_wrdata, rising_edge, wake_time, window_mean_peak)
+                     last_rise, last_time_outside, pulse_intervals, read_wrdata, rising_edge, centred_mean,
+                     wake_time, window_mean_peak)
 
 TONE_HZ = 1e6
 
@@ -98,14 +99,14 @@ def post_kick(folder, per_node=2):
     print(f"t_settle_us = {worst_settle * 1e6:.4f}")
 
 
-def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6, peak_window=10e-9):
+def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6, peak_window=10e-9, edge_window=2e-9):
     """Start-up time after PD falls, the peak on the way and the current after a supply ramp, all over
-    the live value of the bias cell's supply current.
+    the live value of the bias cell's supply current, and the moment rdy rises on both runs.
 
     A reference that never settles within 5% is given the whole time it was watched after PD fell, a
     lower bound that fails the row, so a dead bias can never read as a fast one.
     """
-    names = ["time", "pd", "iref_pd", "iref_ramp", "iref_live"]
+    names = ["time", "pd", "iref_pd", "iref_ramp", "iref_live", "vdd_ramp", "rdy_pd", "rdy_ramp"]
     data = read_wrdata(os.path.join(folder, "startup.txt"), names)
     live = data["iref_live"][0]
     if not live > 8e-6:
@@ -120,18 +121,39 @@ def post_startup(folder, ramp_end, ramp_wait, least_run=3e-6, tail=0.5e-6, peak_
 
     band = 0.05 * live
     fall = falling_edge(time, data["pd"], 0.5 * (np.max(data["pd"]) + np.min(data["pd"])))
-    error = data["iref_pd"] - live
     if time[-1] - fall < least_run:
         raise MeasureError("start-up run too short after PD falls")
     peak = window_mean_peak(time, data["iref_pd"], fall, peak_window)
     print(f"iref_peak_ua = {peak * 1e6:.4f}")
     print(f"peak_over_live = {peak / live:.4f}")
 
-    if np.any(np.abs(error[time >= time[-1] - tail]) > band):
+    # The rdy edge couples a spike of under a nanosecond into the bias supply, so the settling is
+    # judged on a 2 ns mean.
+    ends, mean = centred_mean(time, data["iref_pd"], edge_window)
+    error = mean - live
+    if np.any(np.abs(error[ends >= ends[-1] - tail]) > band):
         print("reference still outside 5% of its live value at the end of the run", file=sys.stderr)
         print(f"t_start_us = {(time[-1] - fall) * 1e6:.4f}")
-        return
-    print(f"t_start_us = {last_time_outside(time, error, band, fall) * 1e6:.4f}")
+    else:
+        print(f"t_start_us = {last_time_outside(ends, error, band, fall) * 1e6:.4f}")
+
+    # rdy and the reference as it rises; a rdy that never rises, or falls again, gives no figure
+    supply = np.max(data["pd"])
+    try:
+        ready = rising_edge(time, data["rdy_pd"], 0.5 * supply, fall)
+        if np.min(data["rdy_pd"][time > ready]) < 0.5 * supply:
+            raise MeasureError("rdy falls again after its first rise")
+    except MeasureError as problem:
+        print(f"rdy after PD falls: {problem}", file=sys.stderr)
+    else:
+        print(f"t_rdy_us = {(ready - fall) * 1e6:.4f}")
+        print(f"rdy_bias_pct = {100 * (np.interp(ready, ends, mean) / live - 1):.3f}")
+    try:
+        ready = last_rise(time, data["rdy_ramp"], data["vdd_ramp"], time[0])
+    except MeasureError as problem:
+        print(f"rdy on the supply ramp: {problem}", file=sys.stderr)
+    else:
+        print(f"vdd_rdy_v = {np.interp(ready, time, data['vdd_ramp']):.4f}")
 
 
 def main(argv=None):

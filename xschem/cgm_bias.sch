@@ -27,9 +27,10 @@ T {2.85/210: ncas sits I R above loop_n,
 about 0.2 V, tracking the mirror Vdsat} 80 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 60 0 1 {name=MC1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {8/1: cascode of M1} 80 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=M1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {8/4 lvt: same type as the
-gm_cell pair, L 4 for matching} -180 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=M1 L=1 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {30/1 lvt nf 4: one half of a gm_cell side,
+at that side's current density, so the loop
+holds the gm of the pair itself} -180 270 0 0 0.2 0.2 {}
 N 20 -420 20 -330 {}
 N 20 -300 40 -300 {}
 N 40 -300 40 -420 {}
@@ -69,15 +70,16 @@ T {2.85/210: pcas sits I R below loop_p} 480 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 60 0 1 {name=MC2 L=1 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {32/1: four times MC1 at the same current,
 so M2 keeps its Vds on top of R_B} 480 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 180 0 0 {name=M2A L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 180 0 0 {name=M2B L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 180 0 0 {name=M2C L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 180 0 0 {name=M2D L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {4 x 8/4 lvt: K = 4, separate
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 180 0 0 {name=M2A L=1 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 180 0 0 {name=M2B L=1 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 180 0 0 {name=M2C L=1 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 180 0 0 {name=M2D L=1 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {4 x 30/1 lvt: K = 4, separate
 instances so each draws its own mismatch} 560 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 320 0 0 {name=R_B W=2.85 L=83.5 model=res_high_po_2p85 spiceprefix=X mult=1}
-T {2.85/83.5: about 10 uA a branch at tt.
-Same type as Rs, so Gm tracks 1/R.} 200 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 320 0 0 {name=R_B W=2.85 L=39 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {2.85/39: 11.3 uA a branch at tt, for a pair gm Rs
+of 3.1 to 3.4 per half over the corners. Same type
+as Rs, so Gm tracks 1/R.} 200 380 0 0 0.2 0.2 {}
 N 420 -420 420 -330 {}
 N 420 -300 440 -300 {}
 N 440 -300 440 -420 {}
@@ -149,9 +151,10 @@ with vbn after PD and stays stiff against
 the CM amplifiers} 940 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 60 0 1 {name=MC7 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {24/1: three times MC1} 960 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 180 0 0 {name=M7 L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {24/4 lvt: three times M1,
-feeds the vbp diode} 940 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 180 0 0 {name=M7 L=1 W=90 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {90/1 lvt: three times M1, feeds the vbp
+diode. Each gm_cell side then gets 2 I(M1),
+two M1 devices at M1's density} 940 170 0 0 0.2 0.2 {}
 N 900 -420 900 -330 {}
 N 900 -300 920 -300 {}
 N 920 -300 920 -420 {}
@@ -349,8 +352,8 @@ N 3700 430 3700 500 {}
 C {capa.sym} 3800 400 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 3800 370 0 0 {name=l36 lab=ncas}
 N 3800 430 3800 500 {}
-T {ready timer: rdy = ramp past threshold and not pd} 3940 -520 0 0 0.3 0.3 {}
-C {iopin.sym} 3900 -420 0 1 {name=p7 lab=vdd_timer}
+T {ready: rdy = settled, alive and not pd} 3940 -520 0 0 0.3 0.3 {}
+C {iopin.sym} 3900 -420 0 1 {name=p7 lab=vdd_rdy}
 C {opin.sym} 5600 200 0 0 {name=p8 lab=rdy}
 N 5540 200 5600 200 {}
 C {lab_pin.sym} 5540 200 0 0 {name=l37 lab=rdy}
@@ -358,43 +361,15 @@ C {opin.sym} 5600 280 0 0 {name=p9 lab=rdyb}
 N 5540 280 5600 280 {}
 C {lab_pin.sym} 5540 280 0 0 {name=l38 lab=rdyb}
 N 3900 -420 3960 -420 {}
-C {lab_pin.sym} 3960 -420 0 1 {name=l39 lab=vdd_timer}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -300 0 0 {name=M_chg L=3 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {10/3 on vbp: a third of a unit, so a weak
-reference charges C_rdy late} 4060 -350 0 0 0.2 0.2 {}
-N 4020 -330 4020 -360 {}
-C {lab_pin.sym} 4020 -360 0 1 {name=l40 lab=vdd_timer}
-N 3980 -300 3940 -300 {}
-C {lab_pin.sym} 3940 -300 0 0 {name=l41 lab=vbp}
-N 4020 -300 4060 -300 {}
-C {lab_pin.sym} 4060 -300 0 1 {name=l42 lab=vdd_timer}
-N 4020 -270 4020 -200 {}
-N 4020 -200 4020 -130 {}
-N 4020 -200 4220 -200 {}
-N 4220 -200 4220 -130 {}
-C {lab_wire.sym} 4120 -200 0 0 {name=l43 lab=ramp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4020 -100 0 0 {name=C_rdy W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {14/14 MIM, about 0.4 pF:
-rdy comes C V / I after sense} 3860 -40 0 0 0.2 0.2 {}
-N 4020 -70 4020 -40 {}
-C {lab_pin.sym} 4020 -40 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 -100 0 0 {name=M_rst L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1/0.15: empties C_rdy in a few ns
-on any pd pulse} 4240 -40 0 0 0.2 0.2 {}
-N 4180 -100 4140 -100 {}
-C {lab_pin.sym} 4140 -100 0 0 {name=l45 lab=rst}
-N 4220 -70 4220 -40 {}
-C {lab_pin.sym} 4220 -40 0 0 {name=l46 lab=vss}
-N 4220 -100 4260 -100 {}
-C {lab_pin.sym} 4260 -100 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 3960 -420 0 1 {name=l39 lab=vdd_rdy}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 -300 0 0 {name=M_nand_p1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4560 -300 0 0 {name=M_nand_p2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -100 0 0 {name=M_nand_n1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 60 0 0 {name=M_nand_n2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {rst = NAND(sense, pdb): C_rdy held empty
-in PD and until the detector fires} 4340 160 0 0 0.2 0.2 {}
+T {rst = NAND(sense, pdb): rdy held low
+in PD and until the start-up detector fires} 4340 160 0 0 0.2 0.2 {}
 N 4420 -330 4420 -360 {}
-C {lab_pin.sym} 4420 -360 0 1 {name=l48 lab=vdd_timer}
+C {lab_pin.sym} 4420 -360 0 1 {name=l48 lab=vdd_rdy}
 N 4420 -300 4440 -300 {}
 N 4440 -300 4440 -360 {}
 N 4420 -360 4440 -360 {}
@@ -425,44 +400,23 @@ N 4420 60 4460 60 {}
 N 4460 -100 4460 60 {}
 N 4460 60 4460 120 {}
 N 4460 120 4420 120 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -300 0 0 {name=M_thr_p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 -100 0 0 {name=M_thr_n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {threshold inverter on the ramp} 4740 0 0 0 0.2 0.2 {}
-N 4820 -330 4820 -360 {}
-C {lab_pin.sym} 4820 -360 0 1 {name=l56 lab=vdd_timer}
-N 4820 -300 4840 -300 {}
-N 4840 -300 4840 -360 {}
-N 4840 -360 4820 -360 {}
-N 4780 -300 4740 -300 {}
-N 4740 -300 4740 -200 {}
-N 4740 -200 4740 -100 {}
-N 4740 -100 4780 -100 {}
-N 4740 -200 4700 -200 {}
-C {lab_pin.sym} 4700 -200 0 0 {name=l57 lab=ramp}
-N 4820 -270 4820 -130 {}
-C {lab_wire.sym} 4820 -200 0 0 {name=l58 lab=ramp_b}
-N 4820 -70 4820 -40 {}
-C {lab_pin.sym} 4820 -40 0 0 {name=l59 lab=vss}
-N 4820 -100 4860 -100 {}
-N 4860 -100 4860 -40 {}
-N 4860 -40 4820 -40 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 -300 0 0 {name=M_rdy_p1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 -180 0 0 {name=M_rdy_p2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 -40 0 0 {name=M_rdy_n1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5160 -40 0 0 {name=M_rdy_n2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {rdy = NOR(ramp_b, pd): falls with pd
-itself, not with the timer} 4940 60 0 0 0.2 0.2 {}
+T {rdy = NOR(pending, pd): falls with pd
+itself, not through the detector} 4940 60 0 0 0.2 0.2 {}
 N 5020 -330 5020 -360 {}
-C {lab_pin.sym} 5020 -360 0 1 {name=l60 lab=vdd_timer}
+C {lab_pin.sym} 5020 -360 0 1 {name=l60 lab=vdd_rdy}
 N 5020 -300 5040 -300 {}
 N 5040 -300 5040 -360 {}
 N 5040 -360 5020 -360 {}
 N 4980 -300 4960 -300 {}
-C {lab_pin.sym} 4960 -300 0 0 {name=l61 lab=ramp_b}
+C {lab_pin.sym} 4960 -300 0 0 {name=l61 lab=pending}
 N 5020 -270 5020 -210 {}
 C {lab_wire.sym} 5020 -240 0 0 {name=l62 lab=rdy_mid}
 N 5020 -180 5060 -180 {}
-C {lab_pin.sym} 5060 -180 0 1 {name=l63 lab=vdd_timer}
+C {lab_pin.sym} 5060 -180 0 1 {name=l63 lab=vdd_rdy}
 N 4980 -180 4960 -180 {}
 C {lab_pin.sym} 4960 -180 0 0 {name=l64 lab=pd}
 N 5020 -150 5020 -100 {}
@@ -471,7 +425,7 @@ N 5020 -100 5180 -100 {}
 N 5180 -100 5180 -70 {}
 C {lab_wire.sym} 5100 -100 0 0 {name=l65 lab=rdy}
 N 4980 -40 4960 -40 {}
-C {lab_pin.sym} 4960 -40 0 0 {name=l66 lab=ramp_b}
+C {lab_pin.sym} 4960 -40 0 0 {name=l66 lab=pending}
 N 5140 -40 5120 -40 {}
 C {lab_pin.sym} 5120 -40 0 0 {name=l67 lab=pd}
 N 5020 -10 5020 20 {}
@@ -488,7 +442,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 5400 -300 0 0 {name=M_rdyb_p L=0.15 W=2 nf=1 mult
 C {sky130_fd_pr/nfet_01v8.sym} 5400 -100 0 0 {name=M_rdyb_n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {rdyb for the hold gates} 5340 0 0 0 0.2 0.2 {}
 N 5420 -330 5420 -360 {}
-C {lab_pin.sym} 5420 -360 0 1 {name=l70 lab=vdd_timer}
+C {lab_pin.sym} 5420 -360 0 1 {name=l70 lab=vdd_rdy}
 N 5420 -300 5440 -300 {}
 N 5440 -300 5440 -360 {}
 N 5440 -360 5420 -360 {}
@@ -512,3 +466,248 @@ C {capa.sym} 4000 400 0 0 {name=CW9 m=1 value=20f footprint=1206 device="wire lo
 C {lab_pin.sym} 4000 370 0 0 {name=l75 lab=rdyb}
 N 4000 430 4000 500 {}
 N 3800 500 4000 500 {}
+T {settled-current detector: the M1 law against the M2 law at loop_n, half scale} 5800 -640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5900 -420 0 0 {name=M_rp L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 5920 -450 5920 -470 {}
+C {lab_pin.sym} 5920 -470 0 1 {name=l101 lab=vdd_rdy}
+N 5880 -420 5850 -420 {}
+C {lab_pin.sym} 5850 -420 0 0 {name=l102 lab=rep_p}
+N 5920 -390 5920 -370 {}
+C {lab_pin.sym} 5920 -370 0 1 {name=l103 lab=rep_pc}
+N 5920 -420 5950 -420 {}
+C {lab_pin.sym} 5950 -420 0 1 {name=l104 lab=vdd_rdy}
+T {10/2: the replica's own diode, small so that
+rep_p follows loop_n within a few ns} 5960 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5900 -260 0 0 {name=M_rpc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 5920 -290 5920 -310 {}
+C {lab_pin.sym} 5920 -310 0 1 {name=l105 lab=rep_pc}
+N 5880 -260 5850 -260 {}
+C {lab_pin.sym} 5850 -260 0 0 {name=l106 lab=pcas}
+N 5920 -230 5920 -210 {}
+C {lab_pin.sym} 5920 -210 0 1 {name=l107 lab=rep_p}
+N 5920 -260 5950 -260 {}
+C {lab_pin.sym} 5950 -260 0 1 {name=l108 lab=vdd_rdy}
+T {10/1: cascode on pcas, as MC3} 5960 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5900 -60 0 0 {name=M_rbc L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 5920 -90 5920 -110 {}
+C {lab_pin.sym} 5920 -110 0 1 {name=l109 lab=rep_p}
+N 5880 -60 5850 -60 {}
+C {lab_pin.sym} 5850 -60 0 0 {name=l110 lab=ncas}
+N 5920 -30 5920 -10 {}
+C {lab_pin.sym} 5920 -10 0 1 {name=l111 lab=rb_d}
+N 5920 -60 5950 -60 {}
+C {lab_pin.sym} 5950 -60 0 1 {name=l112 lab=vss}
+T {16/1: half of MC2} 5960 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5900 100 0 0 {name=M_rb L=1 W=60 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 5920 70 5920 50 {}
+C {lab_pin.sym} 5920 50 0 1 {name=l113 lab=rb_d}
+N 5880 100 5850 100 {}
+C {lab_pin.sym} 5850 100 0 0 {name=l114 lab=loop_n}
+N 5920 130 5920 150 {}
+C {lab_pin.sym} 5920 150 0 1 {name=l115 lab=rb_s}
+N 5920 100 5950 100 {}
+C {lab_pin.sym} 5950 100 0 1 {name=l116 lab=vss}
+T {60/1: two M2 units, the M2 law
+at half the current} 5960 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6100 260 0 0 {name=R_rb1 W=2.85 L=39 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 6100 230 6100 210 {}
+C {lab_pin.sym} 6100 210 0 1 {name=l117 lab=rb_s}
+N 6100 290 6100 310 {}
+C {lab_pin.sym} 6100 310 0 1 {name=l118 lab=rb_mid}
+N 6080 260 6050 260 {}
+C {lab_pin.sym} 6050 260 0 0 {name=l119 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 6100 400 0 0 {name=R_rb2 W=2.85 L=39 model=res_high_po_2p85 spiceprefix=X mult=1}
+N 6100 370 6100 350 {}
+C {lab_pin.sym} 6100 350 0 1 {name=l120 lab=rb_mid}
+N 6100 430 6100 450 {}
+C {lab_pin.sym} 6100 450 0 1 {name=l121 lab=vss}
+N 6080 400 6050 400 {}
+C {lab_pin.sym} 6050 400 0 0 {name=l122 lab=vss}
+T {2 x 2.85/39 in series: twice R_B
+at half the current, so rb_s sits at rb_top} 6160 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6500 -420 0 0 {name=M_lop L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 6520 -450 6520 -470 {}
+C {lab_pin.sym} 6520 -470 0 1 {name=l123 lab=vdd_rdy}
+N 6480 -420 6450 -420 {}
+C {lab_pin.sym} 6450 -420 0 0 {name=l124 lab=rep_p}
+N 6520 -390 6520 -370 {}
+C {lab_pin.sym} 6520 -370 0 1 {name=l125 lab=lo_pc}
+N 6520 -420 6550 -420 {}
+C {lab_pin.sym} 6550 -420 0 1 {name=l126 lab=vdd_rdy}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6500 -260 0 0 {name=M_lopc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 6520 -290 6520 -310 {}
+C {lab_pin.sym} 6520 -310 0 1 {name=l127 lab=lo_pc}
+N 6480 -260 6450 -260 {}
+C {lab_pin.sym} 6450 -260 0 0 {name=l128 lab=pcas}
+N 6520 -230 6520 -210 {}
+C {lab_pin.sym} 6520 -210 0 1 {name=l129 lab=below}
+N 6520 -260 6550 -260 {}
+C {lab_pin.sym} 6550 -260 0 1 {name=l130 lab=vdd_rdy}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6500 -60 0 0 {name=M_lonc L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 6520 -90 6520 -110 {}
+C {lab_pin.sym} 6520 -110 0 1 {name=l131 lab=below}
+N 6480 -60 6450 -60 {}
+C {lab_pin.sym} 6450 -60 0 0 {name=l132 lab=ncas}
+N 6520 -30 6520 -10 {}
+C {lab_pin.sym} 6520 -10 0 1 {name=l133 lab=lo_d}
+N 6520 -60 6550 -60 {}
+C {lab_pin.sym} 6550 -60 0 1 {name=l134 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6500 100 0 0 {name=M_lon L=1 W=15.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 6520 70 6520 50 {}
+C {lab_pin.sym} 6520 50 0 1 {name=l135 lab=lo_d}
+N 6480 100 6450 100 {}
+C {lab_pin.sym} 6450 100 0 0 {name=l136 lab=loop_n}
+N 6520 130 6520 150 {}
+C {lab_pin.sym} 6520 150 0 1 {name=l137 lab=vss}
+N 6520 100 6550 100 {}
+C {lab_pin.sym} 6550 100 0 1 {name=l138 lab=vss}
+T {15.3/1: half of M1 plus 2%.
+below falls once loop_n is within
+a few % of its fixed point from below} 6560 140 0 0 0.2 0.2 {}
+T {4/1: half of MC1} 6560 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -420 0 0 {name=M_hip L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 6920 -450 6920 -470 {}
+C {lab_pin.sym} 6920 -470 0 1 {name=l139 lab=vdd_rdy}
+N 6880 -420 6850 -420 {}
+C {lab_pin.sym} 6850 -420 0 0 {name=l140 lab=rep_p}
+N 6920 -390 6920 -370 {}
+C {lab_pin.sym} 6920 -370 0 1 {name=l141 lab=hi_pc}
+N 6920 -420 6950 -420 {}
+C {lab_pin.sym} 6950 -420 0 1 {name=l142 lab=vdd_rdy}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -260 0 0 {name=M_hipc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 6920 -290 6920 -310 {}
+C {lab_pin.sym} 6920 -310 0 1 {name=l143 lab=hi_pc}
+N 6880 -260 6850 -260 {}
+C {lab_pin.sym} 6850 -260 0 0 {name=l144 lab=pcas}
+N 6920 -230 6920 -210 {}
+C {lab_pin.sym} 6920 -210 0 1 {name=l145 lab=notabove}
+N 6920 -260 6950 -260 {}
+C {lab_pin.sym} 6950 -260 0 1 {name=l146 lab=vdd_rdy}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6900 -60 0 0 {name=M_hinc L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 6920 -90 6920 -110 {}
+C {lab_pin.sym} 6920 -110 0 1 {name=l147 lab=notabove}
+N 6880 -60 6850 -60 {}
+C {lab_pin.sym} 6850 -60 0 0 {name=l148 lab=ncas}
+N 6920 -30 6920 -10 {}
+C {lab_pin.sym} 6920 -10 0 1 {name=l149 lab=hi_d}
+N 6920 -60 6950 -60 {}
+C {lab_pin.sym} 6950 -60 0 1 {name=l150 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6900 100 0 0 {name=M_hin L=1 W=14.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 6920 70 6920 50 {}
+C {lab_pin.sym} 6920 50 0 1 {name=l151 lab=hi_d}
+N 6880 100 6850 100 {}
+C {lab_pin.sym} 6850 100 0 0 {name=l152 lab=loop_n}
+N 6920 130 6920 150 {}
+C {lab_pin.sym} 6920 150 0 1 {name=l153 lab=vss}
+N 6920 100 6950 100 {}
+C {lab_pin.sym} 6950 100 0 1 {name=l154 lab=vss}
+T {14.4/1: half of M1 less 4%.
+notabove falls while loop_n is more than
+about 2% above its fixed point. 2% here read
+1.2% at rdy, 0.15 us after the 5% mark} 6960 140 0 0 0.2 0.2 {}
+T {copies of M_rp and M_rpc} 6560 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7400 -420 0 0 {name=M_setp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 7420 -450 7420 -470 {}
+C {lab_pin.sym} 7420 -470 0 1 {name=l155 lab=dwell}
+N 7380 -420 7350 -420 {}
+C {lab_pin.sym} 7350 -420 0 0 {name=l156 lab=below}
+N 7420 -390 7420 -370 {}
+C {lab_pin.sym} 7420 -370 0 1 {name=l157 lab=set_mid}
+N 7420 -420 7450 -420 {}
+C {lab_pin.sym} 7450 -420 0 1 {name=l158 lab=vdd_rdy}
+C {sky130_fd_pr/pfet_01v8.sym} 7400 -260 0 0 {name=M_setp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 7420 -290 7420 -310 {}
+C {lab_pin.sym} 7420 -310 0 1 {name=l159 lab=set_mid}
+N 7380 -260 7350 -260 {}
+C {lab_pin.sym} 7350 -260 0 0 {name=l160 lab=rst}
+N 7420 -230 7420 -210 {}
+C {lab_pin.sym} 7420 -210 0 1 {name=l161 lab=settled}
+N 7420 -260 7450 -260 {}
+C {lab_pin.sym} 7450 -260 0 1 {name=l162 lab=vdd_rdy}
+C {sky130_fd_pr/nfet_01v8.sym} 7400 -60 0 0 {name=M_setn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 7420 -90 7420 -110 {}
+C {lab_pin.sym} 7420 -110 0 1 {name=l163 lab=settled}
+N 7380 -60 7350 -60 {}
+C {lab_pin.sym} 7350 -60 0 0 {name=l164 lab=below}
+N 7420 -30 7420 -10 {}
+C {lab_pin.sym} 7420 -10 0 1 {name=l165 lab=vss}
+N 7420 -60 7450 -60 {}
+C {lab_pin.sym} 7450 -60 0 1 {name=l166 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7600 -60 0 0 {name=M_setn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 7620 -90 7620 -110 {}
+C {lab_pin.sym} 7620 -110 0 1 {name=l167 lab=settled}
+N 7580 -60 7550 -60 {}
+C {lab_pin.sym} 7550 -60 0 0 {name=l168 lab=rst}
+N 7620 -30 7620 -10 {}
+C {lab_pin.sym} 7620 -10 0 1 {name=l169 lab=vss}
+N 7620 -60 7650 -60 {}
+C {lab_pin.sym} 7650 -60 0 1 {name=l170 lab=vss}
+T {settled = NOR(below, rst), slow to rise} 7360 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7900 -420 0 0 {name=M_penp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 7920 -450 7920 -470 {}
+C {lab_pin.sym} 7920 -470 0 1 {name=l171 lab=vdd_rdy}
+N 7880 -420 7850 -420 {}
+C {lab_pin.sym} 7850 -420 0 0 {name=l172 lab=settled}
+N 7920 -390 7920 -370 {}
+C {lab_pin.sym} 7920 -370 0 1 {name=l173 lab=pending}
+N 7920 -420 7950 -420 {}
+C {lab_pin.sym} 7950 -420 0 1 {name=l174 lab=vdd_rdy}
+C {sky130_fd_pr/pfet_01v8.sym} 8100 -420 0 0 {name=M_penp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 8120 -450 8120 -470 {}
+C {lab_pin.sym} 8120 -470 0 1 {name=l175 lab=vdd_rdy}
+N 8080 -420 8050 -420 {}
+C {lab_pin.sym} 8050 -420 0 0 {name=l176 lab=notabove}
+N 8120 -390 8120 -370 {}
+C {lab_pin.sym} 8120 -370 0 1 {name=l177 lab=pending}
+N 8120 -420 8150 -420 {}
+C {lab_pin.sym} 8150 -420 0 1 {name=l178 lab=vdd_rdy}
+C {sky130_fd_pr/nfet_01v8.sym} 7900 -200 0 0 {name=M_penn1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 7920 -230 7920 -250 {}
+C {lab_pin.sym} 7920 -250 0 1 {name=l179 lab=pending}
+N 7880 -200 7850 -200 {}
+C {lab_pin.sym} 7850 -200 0 0 {name=l180 lab=settled}
+N 7920 -170 7920 -150 {}
+C {lab_pin.sym} 7920 -150 0 1 {name=l181 lab=pen_mid}
+N 7920 -200 7950 -200 {}
+C {lab_pin.sym} 7950 -200 0 1 {name=l182 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7900 -40 0 0 {name=M_penn2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 7920 -70 7920 -90 {}
+C {lab_pin.sym} 7920 -90 0 1 {name=l183 lab=pen_mid}
+N 7880 -40 7850 -40 {}
+C {lab_pin.sym} 7850 -40 0 0 {name=l184 lab=notabove}
+N 7920 -10 7920 10 {}
+C {lab_pin.sym} 7920 10 0 1 {name=l185 lab=vss}
+N 7920 -40 7950 -40 {}
+C {lab_pin.sym} 7950 -40 0 1 {name=l186 lab=vss}
+T {pending = NAND(settled, notabove):
+low only inside the band} 7860 60 0 0 0.2 0.2 {}
+C {capa.sym} 5900 400 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 5900 370 0 0 {name=l187 lab=rep_p}
+N 5900 430 5900 470 {}
+C {lab_pin.sym} 5900 470 0 0 {name=l188 lab=vss}
+C {capa.sym} 6400 400 0 0 {name=CW11 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 6400 370 0 0 {name=l189 lab=below}
+N 6400 430 6400 470 {}
+C {lab_pin.sym} 6400 470 0 0 {name=l190 lab=vss}
+C {capa.sym} 6800 400 0 0 {name=CW12 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 6800 370 0 0 {name=l191 lab=notabove}
+N 6800 430 6800 470 {}
+C {lab_pin.sym} 6800 470 0 0 {name=l192 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7400 -580 0 0 {name=M_dwell L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 7420 -610 7420 -630 {}
+C {lab_pin.sym} 7420 -630 0 1 {name=l190 lab=vdd_rdy}
+N 7380 -580 7350 -580 {}
+C {lab_pin.sym} 7350 -580 0 0 {name=l191 lab=loop_p}
+N 7420 -550 7420 -530 {}
+C {lab_pin.sym} 7420 -530 0 1 {name=l192 lab=dwell}
+N 7420 -580 7450 -580 {}
+C {lab_pin.sym} 7450 -580 0 1 {name=l193 lab=vdd_rdy}
+T {4/4 on loop_p: a tenth of M3, so settled rises
+about 0.1 us after below falls, longer than the
+loop takes to cross the band on its way up} 7480 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7700 -100 0 0 {name=C_dwell W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 7700 -130 7700 -160 {}
+C {lab_pin.sym} 7700 -160 0 1 {name=l194 lab=settled}
+N 7700 -70 7700 -40 {}
+C {lab_pin.sym} 7700 -40 0 1 {name=l195 lab=vss}
+T {8/8 MIM, about 0.13 pF} 7740 -110 0 0 0.2 0.2 {}

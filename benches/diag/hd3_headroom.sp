@@ -1,4 +1,4 @@
-* gmc_lpf2 headroom over the HD3 tone, least Vds - Vdsat of every gm_cell tail, load and cascode
+* gmc_lpf2 headroom over the HD3 tone (least Vds - Vdsat of every gm_cell tail, load and cascode) and the pair at rest
 .include spice/gmc_lpf2.spice
 
 .param vcm=0.9 vamp=0.05
@@ -129,5 +129,59 @@ let tail_vdsat_mv = 1000 * tail_vdsat
 
 print tail_vdsat_mv
 print gm_tail_margin_mv gm_load_margin_mv gm_trim_margin_mv gm_cascode_margin_mv buffer_sink_margin_mv
+
+* pair at rest
+alterparam vamp=0
+reset
+save none
+foreach cell $cells
+  foreach dev xm1a xm1b xm2a xm2b
+    save @m.xdut.xcore.{$cell}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xcore.{$cell}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]
+    save @m.xdut.xcore.{$cell}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xcore.{$cell}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vth]
+  end
+  save xdut.xcore.{$cell}.tail_p xdut.xcore.{$cell}.tail xdut.xcore.{$cell}.tail_n
+end
+save @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+save @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]
+tran 1n 3u 0 1n
+
+* gm of one side's two devices times its half of the degeneration, read as V / I across it
+let gmrs = vector(8)
+let index = 0
+foreach cell $cells
+  let gm_p = @m.xdut.xcore.{$cell}.xm1a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.{$cell}.xm1b.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gm_n = @m.xdut.xcore.{$cell}.xm2a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.{$cell}.xm2b.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let id_p = @m.xdut.xcore.{$cell}.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.{$cell}.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
+  let id_n = @m.xdut.xcore.{$cell}.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.{$cell}.xm2b.msky130_fd_pr__nfet_01v8_lvt[id]
+  let rs_p = (v(xdut.xcore.{$cell}.tail_p) - v(xdut.xcore.{$cell}.tail)) / id_p
+  let rs_n = (v(xdut.xcore.{$cell}.tail_n) - v(xdut.xcore.{$cell}.tail)) / id_n
+  let vov = @m.xdut.xcore.{$cell}.xm1a.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.{$cell}.xm1a.msky130_fd_pr__nfet_01v8_lvt[vth]
+  let gmrs_p = gm_p * rs_p
+  let gmrs_n = gm_n * rs_n
+  let ipair = 0.5 * (id_p + id_n)
+  meas tran {$cell}_gmrs_p avg gmrs_p from=2.5u to=3u
+  meas tran {$cell}_gmrs_n avg gmrs_n from=2.5u to=3u
+  meas tran {$cell}_vov avg vov from=2.5u to=3u
+  meas tran {$cell}_ipair avg ipair from=2.5u to=3u
+  let {$cell}_vov_mv = 1000 * {$cell}_vov
+  let {$cell}_ipair_ua = 1e6 * {$cell}_ipair
+  let gmrs[index] = {$cell}_gmrs_p
+  let gmrs[index + 1] = {$cell}_gmrs_n
+  let index = index + 2
+  print {$cell}_gmrs_p {$cell}_gmrs_n {$cell}_vov_mv {$cell}_ipair_ua
+end
+let gmrs_min = vecmin(gmrs)
+print gmrs_min
+
+* the reference device, against which the pair is mirrored
+meas tran ref_id avg @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[id] from=2.5u to=3u
+meas tran ref_gm avg @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] from=2.5u to=3u
+let ref_vov = @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]
+meas tran ref_vov_rest avg ref_vov from=2.5u to=3u
+let ref_id_ua = 1e6 * ref_id
+let ref_vov_mv = 1000 * ref_vov_rest
+let pair_over_ref = xgin_ipair_ua / ref_id_ua
+let ref_gm_over_id = ref_gm / ref_id
+print ref_id_ua ref_vov_mv pair_over_ref ref_gm_over_id
 .endc
 .end
