@@ -44,14 +44,14 @@ xhold1np n1n rdy vhold vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad='int((
 
 * C1 per side, 4 x 1.10 pF MIM plus the node's parasitics: f3db 4.734 MHz at tt with gm_cell and
 * cmfb_amp extracted (signoff run, ac bench); 4.82 MHz on the schematics
-xc1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
-xc1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
-xc1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
-xc1p4 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
-xc1n1 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
-xc1n2 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
-xc1n3 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
-xc1n4 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.61 L=22.61 MF=1
+xc1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
+xc1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
+xc1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
+xc1p4 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
+xc1n1 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
+xc1n2 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
+xc1n3 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
+xc1n4 n1n vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
 
 * second integrator: a Gm (v1 - vout) into C2, with the buffer inside the loop
 xgint vdd vss n1p n1n n2p n2n cmc2_load vbp vbn gm_cell
@@ -90,10 +90,10 @@ xhold2np n2n rdy vhold vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad='int((
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
 * C2 per side, 2 x 0.95 pF MIM plus parasitics and the buffer input: sets Q to 0.707 with C1
-xc2p1 n2p vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
-xc2p2 n2p vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
-xc2n1 n2n vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
-xc2n2 n2n vss sky130_fd_pr__cap_mim_m3_1 W=20.97 L=20.97 MF=1
+xc2p1 n2p vss sky130_fd_pr__cap_mim_m3_1 W=21.30 L=21.30 MF=1
+xc2p2 n2p vss sky130_fd_pr__cap_mim_m3_1 W=21.30 L=21.30 MF=1
+xc2n1 n2n vss sky130_fd_pr__cap_mim_m3_1 W=21.30 L=21.30 MF=1
+xc2n2 n2n vss sky130_fd_pr__cap_mim_m3_1 W=21.30 L=21.30 MF=1
 
 * output buffer
 xbuf vdd vss n2p n2n outp outn vbn pd vref rdy rdyb sf_buffer

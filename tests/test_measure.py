@@ -9,7 +9,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from measure import (MeasureError, crossings, duty_wakes, falling_edge, harmonics, hd3_dbc,  # noqa: E402
+from measure import (MeasureError, centred_mean, crossings, duty_wakes, falling_edge, harmonics, hd3_dbc,  # noqa: E402
                      last_rise, last_time_outside, read_wrdata, rising_edge, wake_time, window_mean_peak)
 
 F0 = 1e6
@@ -371,6 +371,17 @@ def test_post_startup_gives_no_rdy_figures_when_rdy_stays_low(tmp_path):
     assert "rdy_bias_pct" not in result.stdout and "vdd_rdy_v" not in result.stdout
 
 
+def test_post_startup_refuses_a_rdy_that_falls_again(tmp_path):
+    startup_record(tmp_path, 40e-6, 0.3e-6, 40e-6, rdy_at=0.1e-6)
+    data = np.loadtxt(tmp_path / "startup.txt", skiprows=1)
+    data[(data[:, 0] > 0.65e-6) & (data[:, 0] < 0.7e-6), 6] = 0.0
+    np.savetxt(tmp_path / "startup.txt", data, header=open(tmp_path / "startup.txt").readline().strip(),
+               comments="")
+    result = run_post("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "rdy_bias_pct" not in result.stdout and "falls again" in result.stderr
+
+
 def test_last_rise_takes_the_edge_after_an_early_glitch():
     time = np.linspace(0, 10e-6, 2001)
     supply = np.minimum(time / 5e-6, 1.0) * 1.8
@@ -388,6 +399,17 @@ def test_last_rise_refuses_a_signal_that_ends_low_or_a_short_supply():
         last_rise(time, rdy, supply, 0.0)
     with pytest.raises(MeasureError):
         last_rise(time, np.full_like(time, 1.8), supply[:-1], 0.0)
+
+
+def test_centred_mean_flattens_a_short_spike_but_keeps_a_step():
+    time = np.arange(0, 100e-9, 0.05e-9)
+    signal = np.where(time < 50e-9, 0.0, 1.0)
+    signal[(time >= 20e-9) & (time < 20.3e-9)] = 2.0
+    centres, mean = centred_mean(time, signal, 2e-9)
+    assert np.max(mean[centres < 40e-9]) == pytest.approx(0.3, abs=0.03)
+    assert np.interp(50e-9, centres, mean) == pytest.approx(0.5, abs=0.03)
+    with pytest.raises(MeasureError):
+        centred_mean(time[:10], signal[:10], 2e-9)
 
 
 def test_post_startup_refuses_a_dead_live_value(tmp_path):

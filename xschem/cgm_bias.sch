@@ -353,7 +353,7 @@ C {capa.sym} 3800 400 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire lo
 C {lab_pin.sym} 3800 370 0 0 {name=l36 lab=ncas}
 N 3800 430 3800 500 {}
 T {ready: rdy = settled, alive and not pd} 3940 -520 0 0 0.3 0.3 {}
-C {iopin.sym} 3900 -420 0 1 {name=p7 lab=vdd_rdy}
+C {iopin.sym} 3900 -420 0 1 {name=p7 lab=vdd_timer}
 C {opin.sym} 5600 200 0 0 {name=p8 lab=rdy}
 N 5540 200 5600 200 {}
 C {lab_pin.sym} 5540 200 0 0 {name=l37 lab=rdy}
@@ -361,7 +361,7 @@ C {opin.sym} 5600 280 0 0 {name=p9 lab=rdyb}
 N 5540 280 5600 280 {}
 C {lab_pin.sym} 5540 280 0 0 {name=l38 lab=rdyb}
 N 3900 -420 3960 -420 {}
-C {lab_pin.sym} 3960 -420 0 1 {name=l39 lab=vdd_rdy}
+C {lab_pin.sym} 3960 -420 0 1 {name=l39 lab=vdd_timer}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 -300 0 0 {name=M_nand_p1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4560 -300 0 0 {name=M_nand_p2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -100 0 0 {name=M_nand_n1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -369,7 +369,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 4400 60 0 0 {name=M_nand_n2 L=0.15 W=0.84 nf=1 mu
 T {rst = NAND(sense, pdb): rdy held low
 in PD and until the start-up detector fires} 4340 160 0 0 0.2 0.2 {}
 N 4420 -330 4420 -360 {}
-C {lab_pin.sym} 4420 -360 0 1 {name=l48 lab=vdd_rdy}
+C {lab_pin.sym} 4420 -360 0 1 {name=l48 lab=vdd_timer}
 N 4420 -300 4440 -300 {}
 N 4440 -300 4440 -360 {}
 N 4420 -360 4440 -360 {}
@@ -407,7 +407,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 5160 -40 0 0 {name=M_rdy_n2 L=0.15 W=1 nf=1 mult=
 T {rdy = NOR(pending, pd): falls with pd
 itself, not through the detector} 4940 60 0 0 0.2 0.2 {}
 N 5020 -330 5020 -360 {}
-C {lab_pin.sym} 5020 -360 0 1 {name=l60 lab=vdd_rdy}
+C {lab_pin.sym} 5020 -360 0 1 {name=l60 lab=vdd_timer}
 N 5020 -300 5040 -300 {}
 N 5040 -300 5040 -360 {}
 N 5040 -360 5020 -360 {}
@@ -416,7 +416,7 @@ C {lab_pin.sym} 4960 -300 0 0 {name=l61 lab=pending}
 N 5020 -270 5020 -210 {}
 C {lab_wire.sym} 5020 -240 0 0 {name=l62 lab=rdy_mid}
 N 5020 -180 5060 -180 {}
-C {lab_pin.sym} 5060 -180 0 1 {name=l63 lab=vdd_rdy}
+C {lab_pin.sym} 5060 -180 0 1 {name=l63 lab=vdd_timer}
 N 4980 -180 4960 -180 {}
 C {lab_pin.sym} 4960 -180 0 0 {name=l64 lab=pd}
 N 5020 -150 5020 -100 {}
@@ -442,7 +442,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 5400 -300 0 0 {name=M_rdyb_p L=0.15 W=2 nf=1 mult
 C {sky130_fd_pr/nfet_01v8.sym} 5400 -100 0 0 {name=M_rdyb_n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {rdyb for the hold gates} 5340 0 0 0 0.2 0.2 {}
 N 5420 -330 5420 -360 {}
-C {lab_pin.sym} 5420 -360 0 1 {name=l70 lab=vdd_rdy}
+C {lab_pin.sym} 5420 -360 0 1 {name=l70 lab=vdd_timer}
 N 5420 -300 5440 -300 {}
 N 5440 -300 5440 -360 {}
 N 5440 -360 5420 -360 {}
@@ -469,13 +469,13 @@ N 3800 500 4000 500 {}
 T {settled-current detector: the M1 law against the M2 law at loop_n, half scale} 5800 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5900 -420 0 0 {name=M_rp L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 5920 -450 5920 -470 {}
-C {lab_pin.sym} 5920 -470 0 1 {name=l101 lab=vdd_rdy}
+C {lab_pin.sym} 5920 -470 0 1 {name=l101 lab=vdd_timer}
 N 5880 -420 5850 -420 {}
 C {lab_pin.sym} 5850 -420 0 0 {name=l102 lab=rep_p}
 N 5920 -390 5920 -370 {}
 C {lab_pin.sym} 5920 -370 0 1 {name=l103 lab=rep_pc}
 N 5920 -420 5950 -420 {}
-C {lab_pin.sym} 5950 -420 0 1 {name=l104 lab=vdd_rdy}
+C {lab_pin.sym} 5950 -420 0 1 {name=l104 lab=vdd_timer}
 T {10/2: the replica's own diode, small so that
 rep_p follows loop_n within a few ns} 5960 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5900 -260 0 0 {name=M_rpc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -486,7 +486,7 @@ C {lab_pin.sym} 5850 -260 0 0 {name=l106 lab=pcas}
 N 5920 -230 5920 -210 {}
 C {lab_pin.sym} 5920 -210 0 1 {name=l107 lab=rep_p}
 N 5920 -260 5950 -260 {}
-C {lab_pin.sym} 5950 -260 0 1 {name=l108 lab=vdd_rdy}
+C {lab_pin.sym} 5950 -260 0 1 {name=l108 lab=vdd_timer}
 T {10/1: cascode on pcas, as MC3} 5960 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5900 -60 0 0 {name=M_rbc L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 5920 -90 5920 -110 {}
@@ -527,13 +527,13 @@ T {2 x 2.85/39 in series: twice R_B
 at half the current, so rb_s sits at rb_top} 6160 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6500 -420 0 0 {name=M_lop L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 6520 -450 6520 -470 {}
-C {lab_pin.sym} 6520 -470 0 1 {name=l123 lab=vdd_rdy}
+C {lab_pin.sym} 6520 -470 0 1 {name=l123 lab=vdd_timer}
 N 6480 -420 6450 -420 {}
 C {lab_pin.sym} 6450 -420 0 0 {name=l124 lab=rep_p}
 N 6520 -390 6520 -370 {}
 C {lab_pin.sym} 6520 -370 0 1 {name=l125 lab=lo_pc}
 N 6520 -420 6550 -420 {}
-C {lab_pin.sym} 6550 -420 0 1 {name=l126 lab=vdd_rdy}
+C {lab_pin.sym} 6550 -420 0 1 {name=l126 lab=vdd_timer}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6500 -260 0 0 {name=M_lopc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 6520 -290 6520 -310 {}
 C {lab_pin.sym} 6520 -310 0 1 {name=l127 lab=lo_pc}
@@ -542,7 +542,7 @@ C {lab_pin.sym} 6450 -260 0 0 {name=l128 lab=pcas}
 N 6520 -230 6520 -210 {}
 C {lab_pin.sym} 6520 -210 0 1 {name=l129 lab=below}
 N 6520 -260 6550 -260 {}
-C {lab_pin.sym} 6550 -260 0 1 {name=l130 lab=vdd_rdy}
+C {lab_pin.sym} 6550 -260 0 1 {name=l130 lab=vdd_timer}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6500 -60 0 0 {name=M_lonc L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 6520 -90 6520 -110 {}
 C {lab_pin.sym} 6520 -110 0 1 {name=l131 lab=below}
@@ -567,13 +567,13 @@ a few % of its fixed point from below} 6560 140 0 0 0.2 0.2 {}
 T {4/1: half of MC1} 6560 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -420 0 0 {name=M_hip L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 6920 -450 6920 -470 {}
-C {lab_pin.sym} 6920 -470 0 1 {name=l139 lab=vdd_rdy}
+C {lab_pin.sym} 6920 -470 0 1 {name=l139 lab=vdd_timer}
 N 6880 -420 6850 -420 {}
 C {lab_pin.sym} 6850 -420 0 0 {name=l140 lab=rep_p}
 N 6920 -390 6920 -370 {}
 C {lab_pin.sym} 6920 -370 0 1 {name=l141 lab=hi_pc}
 N 6920 -420 6950 -420 {}
-C {lab_pin.sym} 6950 -420 0 1 {name=l142 lab=vdd_rdy}
+C {lab_pin.sym} 6950 -420 0 1 {name=l142 lab=vdd_timer}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -260 0 0 {name=M_hipc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 6920 -290 6920 -310 {}
 C {lab_pin.sym} 6920 -310 0 1 {name=l143 lab=hi_pc}
@@ -582,7 +582,7 @@ C {lab_pin.sym} 6850 -260 0 0 {name=l144 lab=pcas}
 N 6920 -230 6920 -210 {}
 C {lab_pin.sym} 6920 -210 0 1 {name=l145 lab=notabove}
 N 6920 -260 6950 -260 {}
-C {lab_pin.sym} 6950 -260 0 1 {name=l146 lab=vdd_rdy}
+C {lab_pin.sym} 6950 -260 0 1 {name=l146 lab=vdd_timer}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6900 -60 0 0 {name=M_hinc L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 6920 -90 6920 -110 {}
 C {lab_pin.sym} 6920 -110 0 1 {name=l147 lab=notabove}
@@ -614,7 +614,7 @@ C {lab_pin.sym} 7350 -420 0 0 {name=l156 lab=below}
 N 7420 -390 7420 -370 {}
 C {lab_pin.sym} 7420 -370 0 1 {name=l157 lab=set_mid}
 N 7420 -420 7450 -420 {}
-C {lab_pin.sym} 7450 -420 0 1 {name=l158 lab=vdd_rdy}
+C {lab_pin.sym} 7450 -420 0 1 {name=l158 lab=vdd_timer}
 C {sky130_fd_pr/pfet_01v8.sym} 7400 -260 0 0 {name=M_setp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 7420 -290 7420 -310 {}
 C {lab_pin.sym} 7420 -310 0 1 {name=l159 lab=set_mid}
@@ -623,7 +623,7 @@ C {lab_pin.sym} 7350 -260 0 0 {name=l160 lab=rst}
 N 7420 -230 7420 -210 {}
 C {lab_pin.sym} 7420 -210 0 1 {name=l161 lab=settled}
 N 7420 -260 7450 -260 {}
-C {lab_pin.sym} 7450 -260 0 1 {name=l162 lab=vdd_rdy}
+C {lab_pin.sym} 7450 -260 0 1 {name=l162 lab=vdd_timer}
 C {sky130_fd_pr/nfet_01v8.sym} 7400 -60 0 0 {name=M_setn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 7420 -90 7420 -110 {}
 C {lab_pin.sym} 7420 -110 0 1 {name=l163 lab=settled}
@@ -645,22 +645,22 @@ C {lab_pin.sym} 7650 -60 0 1 {name=l170 lab=vss}
 T {settled = NOR(below, rst), slow to rise} 7360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7900 -420 0 0 {name=M_penp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 7920 -450 7920 -470 {}
-C {lab_pin.sym} 7920 -470 0 1 {name=l171 lab=vdd_rdy}
+C {lab_pin.sym} 7920 -470 0 1 {name=l171 lab=vdd_timer}
 N 7880 -420 7850 -420 {}
 C {lab_pin.sym} 7850 -420 0 0 {name=l172 lab=settled}
 N 7920 -390 7920 -370 {}
 C {lab_pin.sym} 7920 -370 0 1 {name=l173 lab=pending}
 N 7920 -420 7950 -420 {}
-C {lab_pin.sym} 7950 -420 0 1 {name=l174 lab=vdd_rdy}
+C {lab_pin.sym} 7950 -420 0 1 {name=l174 lab=vdd_timer}
 C {sky130_fd_pr/pfet_01v8.sym} 8100 -420 0 0 {name=M_penp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 8120 -450 8120 -470 {}
-C {lab_pin.sym} 8120 -470 0 1 {name=l175 lab=vdd_rdy}
+C {lab_pin.sym} 8120 -470 0 1 {name=l175 lab=vdd_timer}
 N 8080 -420 8050 -420 {}
 C {lab_pin.sym} 8050 -420 0 0 {name=l176 lab=notabove}
 N 8120 -390 8120 -370 {}
 C {lab_pin.sym} 8120 -370 0 1 {name=l177 lab=pending}
 N 8120 -420 8150 -420 {}
-C {lab_pin.sym} 8150 -420 0 1 {name=l178 lab=vdd_rdy}
+C {lab_pin.sym} 8150 -420 0 1 {name=l178 lab=vdd_timer}
 C {sky130_fd_pr/nfet_01v8.sym} 7900 -200 0 0 {name=M_penn1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 7920 -230 7920 -250 {}
 C {lab_pin.sym} 7920 -250 0 1 {name=l179 lab=pending}
@@ -695,13 +695,13 @@ N 6800 430 6800 470 {}
 C {lab_pin.sym} 6800 470 0 0 {name=l192 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 7400 -580 0 0 {name=M_dwell L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 7420 -610 7420 -630 {}
-C {lab_pin.sym} 7420 -630 0 1 {name=l190 lab=vdd_rdy}
+C {lab_pin.sym} 7420 -630 0 1 {name=l190 lab=vdd_timer}
 N 7380 -580 7350 -580 {}
 C {lab_pin.sym} 7350 -580 0 0 {name=l191 lab=loop_p}
 N 7420 -550 7420 -530 {}
 C {lab_pin.sym} 7420 -530 0 1 {name=l192 lab=dwell}
 N 7420 -580 7450 -580 {}
-C {lab_pin.sym} 7450 -580 0 1 {name=l193 lab=vdd_rdy}
+C {lab_pin.sym} 7450 -580 0 1 {name=l193 lab=vdd_timer}
 T {4/4 on loop_p: a tenth of M3, so settled rises
 about 0.1 us after below falls, longer than the
 loop takes to cross the band on its way up} 7480 -640 0 0 0.2 0.2 {}

@@ -35,8 +35,8 @@ T {rdy} 55 34 0 1 0.15 0.15 {}
 B 5 77.5 57.5 82.5 62.5 {name=rdyb dir=out}
 L 4 80 60 60 60 {}
 T {rdyb} 55 54 0 1 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=vdd_rdy dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=vdd_timer dir=inout}
 L 4 -80 40 -60 40 {}
-T {vdd_rdy} -55 34 0 0 0.15 0.15 {}
+T {vdd_timer} -55 34 0 0 0.15 0.15 {}
 T {@symname} -40 -60 0 0 0.2 0.2 {}
 T {@name} -40 65 0 0 0.2 0.2 {}
