@@ -10,10 +10,11 @@ once for startup_ramp.
 
 The reference is read as the supply current of the bias cell (its vdd_bias pin), against the live
 value from a guided operating point of a second copy. The figures below come from
-``signoff run signoff/gmc_lpf2.toml --only faults`` on the schematic netlists (startup bench, post
-script output of the faulted copy). The vbp branch of cgm_bias now carries three units, so the live
-reference is higher than in the earlier table (58.99 against 39.24 uA at tt). The table was rerun with
-M8 at 90/3 and MPT at 30/3, and only the ramp ratio at tt moved (0.0006 before).
+``signoff sim signoff/gmc_lpf2.toml startup --corner CORNER`` on a scratch copy of the worktree with
+the patch applied (cgm_bias and sf_buffer from their schematics, gm_cell and cmfb_amp extracted). They
+were rerun after the reference device moved to the pair's current density (M1 30/1, R_B 2.85/39), which
+raised the live reference to 68.36 uA at tt, and after rdy came to be set by the settled-current
+detector.
 
 .. list-table::
    :header-rows: 1
@@ -24,33 +25,33 @@ M8 at 90/3 and MPT at 30/3, and only the ramp ratio at tt moved (0.0006 before).
      - ramp_ratio
      - peak_over_live
    * - tt
-     - 58.99
+     - 68.36
      - 22.50
-     - 0.0004
+     - 0.0002
      - 0.11
    * - ss_cold
-     - 38.86
+     - 51.91
      - 22.50
      - 0.0000
-     - 0.15
+     - 0.13
    * - ff_hot
-     - 88.41
+     - 90.68
      - 22.50
      - 1.0000
-     - 0.09
+     - 0.10
    * - ss_cold_lowrc
-     - 60.51
+     - 71.68
      - 22.50
      - 0.0000
      - 0.10
    * - ff_hot_highrc
-     - 53.48
+     - 65.47
      - 22.50
      - 1.0000
-     - 0.11
+     - 0.10
 
 With PD falling, the reference stays dead at every corner for the whole 22.5 us that the run
-watches, so t_start_us reads that bound and fails the 1 us row. The peak figure is the PD
-inverter's edge alone. After the 20 us supply ramp the loop wakes by itself at the two hot corners,
-where junction leakage is enough, so startup_ramp fails at tt, ss_cold and ss_cold_lowrc only. Both
-rows go from met to failed under the patch, and the run reports both fault entries as caught.
+watches, so t_start_us reads that bound and fails the 1 us row, and rdy never rises, so the run gives
+no rdy figures. The peak figure is the PD inverter's edge alone. After the 20 us supply ramp the loop
+wakes by itself at the two hot corners, where junction leakage is enough, so startup_ramp fails at
+tt, ss_cold and ss_cold_lowrc only. Both rows go from met to failed under the patch.
