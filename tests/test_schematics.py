@@ -9,8 +9,8 @@ PORTS = {
     "cgm_bias": "vdd vss pd pdb vbn vbp rdy rdyb vdd_timer",
     "gm_cell": "vdd vss inp inn outp outn cmc vbp vbn",
     "cmfb_amp": "vdd vss senp senn vref cmc vbn vbp pd pdb",
-    "sf_buffer": "vdd vss inp inn outp outn vbn pd vref rdy rdyb",
-    "wake_hold": "vdd vss pd rdy vbn vref vcopy vnode2",
+    "sf_buffer": "vdd vss inp inn outp outn pd vref rdy pdb",
+    "wake_hold": "vdd vss pd rdy vbn vref vcopy vnode2 cmc1 cmc2",
 }
 
 
