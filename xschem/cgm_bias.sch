@@ -466,248 +466,210 @@ C {capa.sym} 4000 400 0 0 {name=CW9 m=1 value=20f footprint=1206 device="wire lo
 C {lab_pin.sym} 4000 370 0 0 {name=l75 lab=rdyb}
 N 4000 430 4000 500 {}
 N 3800 500 4000 500 {}
-T {settled-current detector: the M1 law against the M2 law at loop_n, half scale} 5800 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5900 -420 0 0 {name=M_rp L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 5920 -450 5920 -470 {}
-C {lab_pin.sym} 5920 -470 0 1 {name=l101 lab=vdd_timer}
-N 5880 -420 5850 -420 {}
-C {lab_pin.sym} 5850 -420 0 0 {name=l102 lab=rep_p}
-N 5920 -390 5920 -370 {}
-C {lab_pin.sym} 5920 -370 0 1 {name=l103 lab=rep_pc}
-N 5920 -420 5950 -420 {}
-C {lab_pin.sym} 5950 -420 0 1 {name=l104 lab=vdd_timer}
+T {settled-current detector: the M1 law against the M2 law at loop_n, half scale} 5800 -720 0 0 0.3 0.3 {}
+N 5880 -600 8340 -600 {}
+C {lab_pin.sym} 5880 -600 0 0 {name=l101 lab=vdd_timer}
+N 5880 400 8340 400 {}
+C {lab_pin.sym} 5880 400 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 -500 0 0 {name=M_rp L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {10/2: the replica's own diode, small so that
-rep_p follows loop_n within a few ns} 5960 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5900 -260 0 0 {name=M_rpc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 5920 -290 5920 -310 {}
-C {lab_pin.sym} 5920 -310 0 1 {name=l105 lab=rep_pc}
-N 5880 -260 5850 -260 {}
-C {lab_pin.sym} 5850 -260 0 0 {name=l106 lab=pcas}
-N 5920 -230 5920 -210 {}
-C {lab_pin.sym} 5920 -210 0 1 {name=l107 lab=rep_p}
-N 5920 -260 5950 -260 {}
-C {lab_pin.sym} 5950 -260 0 1 {name=l108 lab=vdd_timer}
-T {10/1: cascode on pcas, as MC3} 5960 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5900 -60 0 0 {name=M_rbc L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 5920 -90 5920 -110 {}
-C {lab_pin.sym} 5920 -110 0 1 {name=l109 lab=rep_p}
-N 5880 -60 5850 -60 {}
-C {lab_pin.sym} 5850 -60 0 0 {name=l110 lab=ncas}
-N 5920 -30 5920 -10 {}
-C {lab_pin.sym} 5920 -10 0 1 {name=l111 lab=rb_d}
-N 5920 -60 5950 -60 {}
-C {lab_pin.sym} 5950 -60 0 1 {name=l112 lab=vss}
-T {16/1: half of MC2} 5960 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5900 100 0 0 {name=M_rb L=1 W=60 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 5920 70 5920 50 {}
-C {lab_pin.sym} 5920 50 0 1 {name=l113 lab=rb_d}
-N 5880 100 5850 100 {}
-C {lab_pin.sym} 5850 100 0 0 {name=l114 lab=loop_n}
-N 5920 130 5920 150 {}
-C {lab_pin.sym} 5920 150 0 1 {name=l115 lab=rb_s}
-N 5920 100 5950 100 {}
-C {lab_pin.sym} 5950 100 0 1 {name=l116 lab=vss}
+rep_p follows loop_n within a few ns} 6110 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 -380 0 0 {name=M_rpc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10/1: cascode on pcas, as MC3} 6110 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 -120 0 0 {name=M_rbc L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {16/1: half of MC2} 6110 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 20 0 0 {name=M_rb L=1 W=60 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {60/1: two M2 units, the M2 law
-at half the current} 5960 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6100 260 0 0 {name=R_rb1 W=2.85 L=39 model=res_high_po_2p85 spiceprefix=X mult=1}
-N 6100 230 6100 210 {}
-C {lab_pin.sym} 6100 210 0 1 {name=l117 lab=rb_s}
-N 6100 290 6100 310 {}
-C {lab_pin.sym} 6100 310 0 1 {name=l118 lab=rb_mid}
-N 6080 260 6050 260 {}
-C {lab_pin.sym} 6050 260 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 6100 400 0 0 {name=R_rb2 W=2.85 L=39 model=res_high_po_2p85 spiceprefix=X mult=1}
-N 6100 370 6100 350 {}
-C {lab_pin.sym} 6100 350 0 1 {name=l120 lab=rb_mid}
-N 6100 430 6100 450 {}
-C {lab_pin.sym} 6100 450 0 1 {name=l121 lab=vss}
-N 6080 400 6050 400 {}
-C {lab_pin.sym} 6050 400 0 0 {name=l122 lab=vss}
+at half the current} 6110 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6020 180 0 0 {name=R_rb1 W=2.85 L=39 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6020 300 0 0 {name=R_rb2 W=2.85 L=39 model=res_high_po_2p85 spiceprefix=X mult=1}
 T {2 x 2.85/39 in series: twice R_B
-at half the current, so rb_s sits at rb_top} 6160 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6500 -420 0 0 {name=M_lop L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 6520 -450 6520 -470 {}
-C {lab_pin.sym} 6520 -470 0 1 {name=l123 lab=vdd_timer}
-N 6480 -420 6450 -420 {}
-C {lab_pin.sym} 6450 -420 0 0 {name=l124 lab=rep_p}
-N 6520 -390 6520 -370 {}
-C {lab_pin.sym} 6520 -370 0 1 {name=l125 lab=lo_pc}
-N 6520 -420 6550 -420 {}
-C {lab_pin.sym} 6550 -420 0 1 {name=l126 lab=vdd_timer}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6500 -260 0 0 {name=M_lopc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 6520 -290 6520 -310 {}
-C {lab_pin.sym} 6520 -310 0 1 {name=l127 lab=lo_pc}
-N 6480 -260 6450 -260 {}
-C {lab_pin.sym} 6450 -260 0 0 {name=l128 lab=pcas}
-N 6520 -230 6520 -210 {}
-C {lab_pin.sym} 6520 -210 0 1 {name=l129 lab=below}
-N 6520 -260 6550 -260 {}
-C {lab_pin.sym} 6550 -260 0 1 {name=l130 lab=vdd_timer}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6500 -60 0 0 {name=M_lonc L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 6520 -90 6520 -110 {}
-C {lab_pin.sym} 6520 -110 0 1 {name=l131 lab=below}
-N 6480 -60 6450 -60 {}
-C {lab_pin.sym} 6450 -60 0 0 {name=l132 lab=ncas}
-N 6520 -30 6520 -10 {}
-C {lab_pin.sym} 6520 -10 0 1 {name=l133 lab=lo_d}
-N 6520 -60 6550 -60 {}
-C {lab_pin.sym} 6550 -60 0 1 {name=l134 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6500 100 0 0 {name=M_lon L=1 W=15.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 6520 70 6520 50 {}
-C {lab_pin.sym} 6520 50 0 1 {name=l135 lab=lo_d}
-N 6480 100 6450 100 {}
-C {lab_pin.sym} 6450 100 0 0 {name=l136 lab=loop_n}
-N 6520 130 6520 150 {}
-C {lab_pin.sym} 6520 150 0 1 {name=l137 lab=vss}
-N 6520 100 6550 100 {}
-C {lab_pin.sym} 6550 100 0 1 {name=l138 lab=vss}
+at half the current, so rb_s sits at rb_top} 6140 230 0 0 0.2 0.2 {}
+N 6020 -600 6020 -530 {}
+N 6020 -500 6040 -500 {}
+N 6040 -500 6040 -600 {}
+N 6020 -470 6020 -410 {}
+N 6020 -380 6040 -380 {}
+N 6040 -380 6040 -500 {}
+N 6020 -350 6020 -260 {}
+N 6020 -260 6020 -150 {}
+N 6020 -260 6080 -260 {}
+N 6080 -260 6160 -260 {}
+C {lab_wire.sym} 6140 -260 0 0 {name=l103 lab=rep_p}
+N 6080 -260 6080 -440 {}
+N 6020 -120 6040 -120 {}
+N 6040 -120 6040 20 {}
+N 6020 -90 6020 -10 {}
+N 6020 20 6040 20 {}
+N 6040 20 6040 400 {}
+N 6020 50 6020 150 {}
+C {lab_wire.sym} 6020 130 0 0 {name=l105 lab=rb_s}
+N 6020 210 6020 270 {}
+N 6020 330 6020 400 {}
+N 6000 180 5960 180 {}
+N 5960 180 5960 300 {}
+N 6000 300 5960 300 {}
+N 5960 300 5960 400 {}
+N 5980 -500 5980 -440 {}
+N 5980 -440 6080 -440 {}
+N 6080 -440 6460 -440 {}
+N 6460 -440 6940 -440 {}
+C {lab_pin.sym} 5900 -320 0 0 {name=l106 lab=pcas}
+N 5900 -320 5980 -320 {}
+N 5980 -380 5980 -320 {}
+N 5980 -320 6460 -320 {}
+N 6460 -320 6940 -320 {}
+C {lab_pin.sym} 5900 -160 0 0 {name=l107 lab=ncas}
+N 5900 -160 5980 -160 {}
+N 5980 -120 5980 -160 {}
+N 5980 -160 6460 -160 {}
+N 6460 -160 6940 -160 {}
+C {lab_pin.sym} 5900 80 0 0 {name=l108 lab=loop_n}
+N 5900 80 5980 80 {}
+N 5980 20 5980 80 {}
+N 5980 80 6460 80 {}
+N 6460 80 6940 80 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 -500 0 0 {name=M_lop L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 -380 0 0 {name=M_lopc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copies of M_rp and M_rpc} 6590 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6480 -120 0 0 {name=M_lonc L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {4/1: half of MC1} 6590 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6480 20 0 0 {name=M_lon L=1 W=15.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {15.3/1: half of M1 plus 2%.
 below falls once loop_n is within
-a few % of its fixed point from below} 6560 140 0 0 0.2 0.2 {}
-T {4/1: half of MC1} 6560 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -420 0 0 {name=M_hip L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 6920 -450 6920 -470 {}
-C {lab_pin.sym} 6920 -470 0 1 {name=l139 lab=vdd_timer}
-N 6880 -420 6850 -420 {}
-C {lab_pin.sym} 6850 -420 0 0 {name=l140 lab=rep_p}
-N 6920 -390 6920 -370 {}
-C {lab_pin.sym} 6920 -370 0 1 {name=l141 lab=hi_pc}
-N 6920 -420 6950 -420 {}
-C {lab_pin.sym} 6950 -420 0 1 {name=l142 lab=vdd_timer}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6900 -260 0 0 {name=M_hipc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 6920 -290 6920 -310 {}
-C {lab_pin.sym} 6920 -310 0 1 {name=l143 lab=hi_pc}
-N 6880 -260 6850 -260 {}
-C {lab_pin.sym} 6850 -260 0 0 {name=l144 lab=pcas}
-N 6920 -230 6920 -210 {}
-C {lab_pin.sym} 6920 -210 0 1 {name=l145 lab=notabove}
-N 6920 -260 6950 -260 {}
-C {lab_pin.sym} 6950 -260 0 1 {name=l146 lab=vdd_timer}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6900 -60 0 0 {name=M_hinc L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 6920 -90 6920 -110 {}
-C {lab_pin.sym} 6920 -110 0 1 {name=l147 lab=notabove}
-N 6880 -60 6850 -60 {}
-C {lab_pin.sym} 6850 -60 0 0 {name=l148 lab=ncas}
-N 6920 -30 6920 -10 {}
-C {lab_pin.sym} 6920 -10 0 1 {name=l149 lab=hi_d}
-N 6920 -60 6950 -60 {}
-C {lab_pin.sym} 6950 -60 0 1 {name=l150 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6900 100 0 0 {name=M_hin L=1 W=14.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 6920 70 6920 50 {}
-C {lab_pin.sym} 6920 50 0 1 {name=l151 lab=hi_d}
-N 6880 100 6850 100 {}
-C {lab_pin.sym} 6850 100 0 0 {name=l152 lab=loop_n}
-N 6920 130 6920 150 {}
-C {lab_pin.sym} 6920 150 0 1 {name=l153 lab=vss}
-N 6920 100 6950 100 {}
-C {lab_pin.sym} 6950 100 0 1 {name=l154 lab=vss}
+a few % of its fixed point from below} 6590 -10 0 0 0.2 0.2 {}
+N 6460 -500 6460 -440 {}
+N 6460 -380 6460 -320 {}
+N 6460 -120 6460 -160 {}
+N 6460 20 6460 80 {}
+N 6500 -600 6500 -530 {}
+N 6500 -500 6520 -500 {}
+N 6520 -500 6520 -600 {}
+N 6500 -470 6500 -410 {}
+N 6500 -380 6520 -380 {}
+N 6520 -380 6520 -500 {}
+N 6500 -350 6500 -220 {}
+N 6500 -220 6500 -150 {}
+N 6500 -120 6520 -120 {}
+N 6520 -120 6520 20 {}
+N 6500 -90 6500 -10 {}
+N 6500 20 6520 20 {}
+N 6520 20 6520 400 {}
+N 6500 50 6500 400 {}
+N 6500 -220 7100 -220 {}
+C {lab_wire.sym} 6660 -220 0 0 {name=l109 lab=below}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6960 -500 0 0 {name=M_hip L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6960 -380 0 0 {name=M_hipc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6960 -120 0 0 {name=M_hinc L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6960 20 0 0 {name=M_hin L=1 W=14.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {14.4/1: half of M1 less 4%.
 notabove falls while loop_n is more than
 about 2% above its fixed point. 2% here read
-1.2% at rdy, 0.15 us after the 5% mark} 6960 140 0 0 0.2 0.2 {}
-T {copies of M_rp and M_rpc} 6560 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7400 -420 0 0 {name=M_setp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 7420 -450 7420 -470 {}
-C {lab_pin.sym} 7420 -470 0 1 {name=l155 lab=dwell}
-N 7380 -420 7350 -420 {}
-C {lab_pin.sym} 7350 -420 0 0 {name=l156 lab=below}
-N 7420 -390 7420 -370 {}
-C {lab_pin.sym} 7420 -370 0 1 {name=l157 lab=set_mid}
-N 7420 -420 7450 -420 {}
-C {lab_pin.sym} 7450 -420 0 1 {name=l158 lab=vdd_timer}
-C {sky130_fd_pr/pfet_01v8.sym} 7400 -260 0 0 {name=M_setp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 7420 -290 7420 -310 {}
-C {lab_pin.sym} 7420 -310 0 1 {name=l159 lab=set_mid}
-N 7380 -260 7350 -260 {}
-C {lab_pin.sym} 7350 -260 0 0 {name=l160 lab=rst}
-N 7420 -230 7420 -210 {}
-C {lab_pin.sym} 7420 -210 0 1 {name=l161 lab=settled}
-N 7420 -260 7450 -260 {}
-C {lab_pin.sym} 7450 -260 0 1 {name=l162 lab=vdd_timer}
-C {sky130_fd_pr/nfet_01v8.sym} 7400 -60 0 0 {name=M_setn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 7420 -90 7420 -110 {}
-C {lab_pin.sym} 7420 -110 0 1 {name=l163 lab=settled}
-N 7380 -60 7350 -60 {}
-C {lab_pin.sym} 7350 -60 0 0 {name=l164 lab=below}
-N 7420 -30 7420 -10 {}
-C {lab_pin.sym} 7420 -10 0 1 {name=l165 lab=vss}
-N 7420 -60 7450 -60 {}
-C {lab_pin.sym} 7450 -60 0 1 {name=l166 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7600 -60 0 0 {name=M_setn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 7620 -90 7620 -110 {}
-C {lab_pin.sym} 7620 -110 0 1 {name=l167 lab=settled}
-N 7580 -60 7550 -60 {}
-C {lab_pin.sym} 7550 -60 0 0 {name=l168 lab=rst}
-N 7620 -30 7620 -10 {}
-C {lab_pin.sym} 7620 -10 0 1 {name=l169 lab=vss}
-N 7620 -60 7650 -60 {}
-C {lab_pin.sym} 7650 -60 0 1 {name=l170 lab=vss}
-T {settled = NOR(below, rst), slow to rise} 7360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7900 -420 0 0 {name=M_penp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 7920 -450 7920 -470 {}
-C {lab_pin.sym} 7920 -470 0 1 {name=l171 lab=vdd_timer}
-N 7880 -420 7850 -420 {}
-C {lab_pin.sym} 7850 -420 0 0 {name=l172 lab=settled}
-N 7920 -390 7920 -370 {}
-C {lab_pin.sym} 7920 -370 0 1 {name=l173 lab=pending}
-N 7920 -420 7950 -420 {}
-C {lab_pin.sym} 7950 -420 0 1 {name=l174 lab=vdd_timer}
-C {sky130_fd_pr/pfet_01v8.sym} 8100 -420 0 0 {name=M_penp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 8120 -450 8120 -470 {}
-C {lab_pin.sym} 8120 -470 0 1 {name=l175 lab=vdd_timer}
-N 8080 -420 8050 -420 {}
-C {lab_pin.sym} 8050 -420 0 0 {name=l176 lab=notabove}
-N 8120 -390 8120 -370 {}
-C {lab_pin.sym} 8120 -370 0 1 {name=l177 lab=pending}
-N 8120 -420 8150 -420 {}
-C {lab_pin.sym} 8150 -420 0 1 {name=l178 lab=vdd_timer}
-C {sky130_fd_pr/nfet_01v8.sym} 7900 -200 0 0 {name=M_penn1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 7920 -230 7920 -250 {}
-C {lab_pin.sym} 7920 -250 0 1 {name=l179 lab=pending}
-N 7880 -200 7850 -200 {}
-C {lab_pin.sym} 7850 -200 0 0 {name=l180 lab=settled}
-N 7920 -170 7920 -150 {}
-C {lab_pin.sym} 7920 -150 0 1 {name=l181 lab=pen_mid}
-N 7920 -200 7950 -200 {}
-C {lab_pin.sym} 7950 -200 0 1 {name=l182 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7900 -40 0 0 {name=M_penn2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 7920 -70 7920 -90 {}
-C {lab_pin.sym} 7920 -90 0 1 {name=l183 lab=pen_mid}
-N 7880 -40 7850 -40 {}
-C {lab_pin.sym} 7850 -40 0 0 {name=l184 lab=notabove}
-N 7920 -10 7920 10 {}
-C {lab_pin.sym} 7920 10 0 1 {name=l185 lab=vss}
-N 7920 -40 7950 -40 {}
-C {lab_pin.sym} 7950 -40 0 1 {name=l186 lab=vss}
+1.2% at rdy, 0.15 us after the 5% mark} 7120 -10 0 0 0.2 0.2 {}
+N 6940 -500 6940 -440 {}
+N 6940 -380 6940 -320 {}
+N 6940 -120 6940 -160 {}
+N 6940 20 6940 80 {}
+N 6980 -600 6980 -530 {}
+N 6980 -500 7000 -500 {}
+N 7000 -500 7000 -600 {}
+N 6980 -470 6980 -410 {}
+N 6980 -380 7000 -380 {}
+N 7000 -380 7000 -500 {}
+N 6980 -350 6980 -260 {}
+N 6980 -260 6980 -150 {}
+N 6980 -120 7000 -120 {}
+N 7000 -120 7000 20 {}
+N 6980 -90 6980 -10 {}
+N 6980 20 7000 20 {}
+N 7000 20 7000 400 {}
+N 6980 50 6980 400 {}
+N 6980 -260 7300 -260 {}
+C {lab_wire.sym} 7200 -260 0 0 {name=l110 lab=notabove}
+N 7300 -260 7300 -450 {}
+N 7100 -220 7420 -220 {}
+N 7420 -380 7420 -220 {}
+N 7420 -220 7420 -120 {}
+N 7420 -380 7520 -380 {}
+N 7420 -120 7520 -120 {}
+T {settled = NOR(below, rst), slow to rise} 7650 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7540 -380 0 0 {name=M_setp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7540 -260 0 0 {name=M_setp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7540 -120 0 0 {name=M_setn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7760 -120 0 0 {name=M_setn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 7560 -600 7560 -530 {}
+N 7520 -500 7480 -500 {}
+C {lab_pin.sym} 7480 -500 0 0 {name=l111 lab=loop_p}
+N 7560 -500 7580 -500 {}
+N 7580 -500 7580 -600 {}
+N 7560 -470 7560 -410 {}
+N 7560 -380 7580 -380 {}
+N 7580 -380 7580 -500 {}
+N 7560 -350 7560 -290 {}
+N 7520 -260 7480 -260 {}
+C {lab_pin.sym} 7480 -260 0 0 {name=l112 lab=rst}
+N 7560 -260 7580 -260 {}
+N 7580 -260 7580 -380 {}
+N 7560 -230 7560 -190 {}
+N 7560 -190 7560 -150 {}
+N 7560 -190 7780 -190 {}
+N 7780 -190 7900 -190 {}
+C {lab_wire.sym} 7680 -190 0 0 {name=l113 lab=settled}
+N 7780 -190 7780 -150 {}
+N 7900 -190 7900 -150 {}
+N 7560 -90 7560 400 {}
+N 7560 -120 7580 -120 {}
+N 7580 -120 7580 400 {}
+N 7740 -120 7700 -120 {}
+C {lab_pin.sym} 7700 -120 0 0 {name=l114 lab=rst}
+N 7780 -90 7780 400 {}
+N 7780 -120 7800 -120 {}
+N 7800 -120 7800 400 {}
+N 7900 -90 7900 400 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8140 -500 0 0 {name=M_penp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 8300 -500 0 0 {name=M_penp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8300 -300 0 0 {name=M_penn1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8300 -180 0 0 {name=M_penn2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {pending = NAND(settled, notabove):
-low only inside the band} 7860 60 0 0 0.2 0.2 {}
-C {capa.sym} 5900 400 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 5900 370 0 0 {name=l187 lab=rep_p}
-N 5900 430 5900 470 {}
-C {lab_pin.sym} 5900 470 0 0 {name=l188 lab=vss}
-C {capa.sym} 6400 400 0 0 {name=CW11 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 6400 370 0 0 {name=l189 lab=below}
-N 6400 430 6400 470 {}
-C {lab_pin.sym} 6400 470 0 0 {name=l190 lab=vss}
-C {capa.sym} 6800 400 0 0 {name=CW12 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 6800 370 0 0 {name=l191 lab=notabove}
-N 6800 430 6800 470 {}
-C {lab_pin.sym} 6800 470 0 0 {name=l192 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7400 -580 0 0 {name=M_dwell L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 7420 -610 7420 -630 {}
-C {lab_pin.sym} 7420 -630 0 1 {name=l190 lab=vdd_timer}
-N 7380 -580 7350 -580 {}
-C {lab_pin.sym} 7350 -580 0 0 {name=l191 lab=loop_p}
-N 7420 -550 7420 -530 {}
-C {lab_pin.sym} 7420 -530 0 1 {name=l192 lab=dwell}
-N 7420 -580 7450 -580 {}
-C {lab_pin.sym} 7450 -580 0 1 {name=l193 lab=vdd_timer}
+low only inside the band} 8380 -260 0 0 0.2 0.2 {}
+N 7900 -190 8060 -190 {}
+N 8060 -190 8060 -300 {}
+N 8060 -300 8060 -500 {}
+N 8060 -500 8120 -500 {}
+N 8060 -300 8280 -300 {}
+N 8160 -600 8160 -530 {}
+N 8160 -500 8180 -500 {}
+N 8180 -500 8180 -600 {}
+N 8160 -470 8160 -420 {}
+N 8320 -600 8320 -530 {}
+N 8320 -500 8340 -500 {}
+N 8340 -500 8340 -600 {}
+N 8320 -470 8320 -420 {}
+N 8160 -420 8320 -420 {}
+N 8320 -420 8320 -330 {}
+C {lab_wire.sym} 8320 -370 0 0 {name=l115 lab=pending}
+N 8320 -300 8340 -300 {}
+N 8340 -300 8340 -180 {}
+N 8320 -270 8320 -210 {}
+N 8320 -180 8340 -180 {}
+N 8340 -180 8340 400 {}
+N 8320 -150 8320 400 {}
+N 7300 -450 8100 -450 {}
+N 8100 -450 8240 -450 {}
+N 8240 -450 8240 -500 {}
+N 8240 -500 8280 -500 {}
+N 8100 -450 8100 -180 {}
+N 8100 -180 8280 -180 {}
+N 8100 -180 8100 -150 {}
+N 8100 -90 8100 400 {}
+C {capa.sym} 6160 -230 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 6160 -200 0 1 {name=l104 lab=vss}
+C {capa.sym} 7100 -190 0 0 {name=CW11 m=1 value=3f footprint=1206 device="wire load"}
+N 7100 -160 7100 400 {}
+C {capa.sym} 8100 -120 0 0 {name=CW12 m=1 value=3f footprint=1206 device="wire load"}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7540 -500 0 0 {name=M_dwell L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {4/4 on loop_p: a tenth of M3, so settled rises
 about 0.1 us after below falls, longer than the
-loop takes to cross the band on its way up} 7480 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7700 -100 0 0 {name=C_dwell W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-N 7700 -130 7700 -160 {}
-C {lab_pin.sym} 7700 -160 0 1 {name=l194 lab=settled}
-N 7700 -70 7700 -40 {}
-C {lab_pin.sym} 7700 -40 0 1 {name=l195 lab=vss}
-T {8/8 MIM, about 0.13 pF} 7740 -110 0 0 0.2 0.2 {}
+loop takes to cross the band on its way up} 7600 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7900 -120 0 0 {name=C_dwell W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {8/8 MIM, about 0.13 pF} 7920 -40 0 0 0.2 0.2 {}
