@@ -466,14 +466,14 @@ C {capa.sym} 4000 400 0 0 {name=CW9 m=1 value=20f footprint=1206 device="wire lo
 C {lab_pin.sym} 4000 370 0 0 {name=l75 lab=rdyb}
 N 4000 430 4000 500 {}
 N 3800 500 4000 500 {}
-T {settled-current detector: the M1 law against the M2 law at loop_n, half scale} 5800 -720 0 0 0.3 0.3 {}
-N 5880 -600 8340 -600 {}
+T {settled-current detector: the M1 law against the M2 law at loop_n, with a watchdog} 5800 -720 0 0 0.3 0.3 {}
+N 5880 -600 9300 -600 {}
 C {lab_pin.sym} 5880 -600 0 0 {name=l101 lab=vdd_timer}
-N 5880 400 8340 400 {}
+N 5880 400 9300 400 {}
 C {lab_pin.sym} 5880 400 0 0 {name=l102 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 -500 0 0 {name=M_rp L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {10/2: the replica's own diode, small so that
-rep_p follows loop_n within a few ns} 6110 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 -500 0 0 {name=M_rp L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20/4: the replica's own diode, long for
+matching, still following loop_n in a few 10 ns} 6110 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 -380 0 0 {name=M_rpc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {10/1: cascode on pcas, as MC3} 6110 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6000 -120 0 0 {name=M_rbc L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -529,13 +529,14 @@ N 5900 80 5980 80 {}
 N 5980 20 5980 80 {}
 N 5980 80 6460 80 {}
 N 6460 80 6940 80 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 -500 0 0 {name=M_lop L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 -380 0 0 {name=M_lopc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {copies of M_rp and M_rpc} 6590 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6480 -120 0 0 {name=M_lonc L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {4/1: half of MC1} 6590 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6480 20 0 0 {name=M_lon L=1 W=15.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {15.3/1: half of M1 plus 2%.
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 -500 0 0 {name=M_lop L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 -380 0 0 {name=M_lopc L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {twice M_rp and M_rpc: the comparators run at full scale} 6590 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6480 -120 0 0 {name=M_lonc L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {8/1: as MC1} 6590 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6480 20 0 0 {name=M_lon L=1 W=31.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {31.8/1: M1 plus 6%, so that mismatch
+cannot hold below high at the fixed point.
 below falls once loop_n is within
 a few % of its fixed point from below} 6590 -10 0 0 0.2 0.2 {}
 N 6460 -500 6460 -440 {}
@@ -558,14 +559,14 @@ N 6520 20 6520 400 {}
 N 6500 50 6500 400 {}
 N 6500 -220 7100 -220 {}
 C {lab_wire.sym} 6660 -220 0 0 {name=l109 lab=below}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6960 -500 0 0 {name=M_hip L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6960 -380 0 0 {name=M_hipc L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6960 -120 0 0 {name=M_hinc L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6960 20 0 0 {name=M_hin L=1 W=14.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {14.4/1: half of M1 less 4%.
-notabove falls while loop_n is more than
-about 2% above its fixed point. 2% here read
-1.2% at rdy, 0.15 us after the 5% mark} 7120 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6960 -500 0 0 {name=M_hip L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6960 -380 0 0 {name=M_hipc L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6960 -120 0 0 {name=M_hinc L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6960 20 0 0 {name=M_hin L=1 W=28.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {28.8/1: M1 less 4%. notabove falls
+while loop_n is more than about 2% above
+its fixed point. A sample whose mismatch
+shuts the band waits for the watchdog} 7120 -10 0 0 0.2 0.2 {}
 N 6940 -500 6940 -440 {}
 N 6940 -380 6940 -320 {}
 N 6940 -120 6940 -160 {}
@@ -630,18 +631,19 @@ C {sky130_fd_pr/pfet_01v8.sym} 8140 -500 0 0 {name=M_penp1 L=0.15 W=0.84 nf=1 mu
 C {sky130_fd_pr/pfet_01v8.sym} 8300 -500 0 0 {name=M_penp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 8300 -300 0 0 {name=M_penn1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 8300 -180 0 0 {name=M_penn2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {pending = NAND(settled, notabove):
-low only inside the band} 8380 -260 0 0 0.2 0.2 {}
+T {pending = NOT((settled AND notabove) OR wd OR rdy):
+low inside the band or once the watchdog runs out,
+then held low by rdy itself until PD} 8380 -40 0 0 0.2 0.2 {}
 N 7900 -190 8060 -190 {}
 N 8060 -190 8060 -300 {}
 N 8060 -300 8060 -500 {}
 N 8060 -500 8120 -500 {}
 N 8060 -300 8280 -300 {}
-N 8160 -600 8160 -530 {}
+N 8160 -560 8160 -530 {}
 N 8160 -500 8180 -500 {}
 N 8180 -500 8180 -600 {}
 N 8160 -470 8160 -420 {}
-N 8320 -600 8320 -530 {}
+N 8320 -560 8320 -530 {}
 N 8320 -500 8340 -500 {}
 N 8340 -500 8340 -600 {}
 N 8320 -470 8320 -420 {}
@@ -673,3 +675,88 @@ about 0.1 us after below falls, longer than the
 loop takes to cross the band on its way up} 7600 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 7900 -120 0 0 {name=C_dwell W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {8/8 MIM, about 0.13 pF} 7920 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8220 -710 0 0 {name=M_penp3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 8160 -560 8320 -560 {}
+N 8240 -620 8240 -560 {}
+N 8240 -740 8240 -760 {}
+C {lab_pin.sym} 8240 -760 0 1 {name=l130 lab=vdd_timer}
+N 8240 -710 8260 -710 {}
+C {lab_pin.sym} 8260 -710 0 1 {name=l139 lab=vdd_timer}
+N 8200 -710 8180 -710 {}
+C {lab_pin.sym} 8180 -710 0 0 {name=l140 lab=wd}
+C {sky130_fd_pr/pfet_01v8.sym} 8220 -650 0 0 {name=M_penp4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 8240 -650 8260 -650 {}
+C {lab_pin.sym} 8260 -650 0 1 {name=l131 lab=vdd_timer}
+N 8200 -650 8180 -650 {}
+C {lab_pin.sym} 8180 -650 0 0 {name=l132 lab=rdy}
+C {sky130_fd_pr/nfet_01v8.sym} 8460 -240 0 0 {name=M_penn3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 8320 -400 8480 -400 {}
+N 8480 -400 8480 -270 {}
+N 8480 -210 8480 400 {}
+N 8480 -240 8500 -240 {}
+N 8500 -240 8500 400 {}
+N 8440 -240 8420 -240 {}
+C {lab_pin.sym} 8420 -240 0 0 {name=l133 lab=wd}
+C {sky130_fd_pr/nfet_01v8.sym} 8560 -240 0 0 {name=M_penn4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 8480 -400 8580 -400 {}
+N 8580 -400 8580 -270 {}
+N 8580 -210 8580 400 {}
+N 8580 -240 8600 -240 {}
+N 8600 -240 8600 400 {}
+N 8540 -240 8530 -240 {}
+N 8530 -240 8530 -320 {}
+C {lab_pin.sym} 8530 -320 0 0 {name=l141 lab=rdy}
+T {watchdog} 8620 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 8640 -500 0 0 {name=M_wd L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {4/4 on loop_p into 22 x 22 um:
+wd rises 0.75 to 1.2 us after the
+start-up detector fires, later than
+the slowest start-up} 8700 -560 0 0 0.2 0.2 {}
+N 8660 -600 8660 -530 {}
+N 8660 -500 8680 -500 {}
+N 8680 -500 8680 -600 {}
+N 8620 -500 8600 -500 {}
+C {lab_pin.sym} 8600 -500 0 0 {name=l134 lab=loop_p}
+N 8660 -470 8660 -300 {}
+C {lab_wire.sym} 8720 -300 0 0 {name=l135 lab=ramp_wd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8660 -120 0 0 {name=C_wd W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 8660 -300 8660 -150 {}
+N 8660 -90 8660 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8780 -120 0 0 {name=M_wdr L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset by rst} 8830 -60 0 0 0.2 0.2 {}
+N 8660 -300 8800 -300 {}
+N 8800 -300 8800 -150 {}
+N 8800 -90 8800 400 {}
+N 8800 -120 8820 -120 {}
+N 8820 -120 8820 400 {}
+N 8760 -120 8740 -120 {}
+C {lab_pin.sym} 8740 -120 0 0 {name=l136 lab=rst}
+C {sky130_fd_pr/pfet_01v8.sym} 8940 -420 0 0 {name=M_wdi1p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8940 -240 0 0 {name=M_wdi1n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 8960 -600 8960 -450 {}
+N 8960 -420 8980 -420 {}
+N 8980 -420 8980 -600 {}
+N 8960 -390 8960 -270 {}
+N 8960 -210 8960 400 {}
+N 8960 -240 8980 -240 {}
+N 8980 -240 8980 400 {}
+N 8920 -420 8880 -420 {}
+N 8880 -420 8880 -240 {}
+N 8880 -240 8920 -240 {}
+N 8800 -300 8880 -300 {}
+C {lab_wire.sym} 9020 -330 0 0 {name=l137 lab=wdb}
+C {sky130_fd_pr/pfet_01v8.sym} 9140 -420 0 0 {name=M_wdi2p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 9140 -240 0 0 {name=M_wdi2n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 9160 -600 9160 -450 {}
+N 9160 -420 9180 -420 {}
+N 9180 -420 9180 -600 {}
+N 9160 -390 9160 -270 {}
+N 9160 -210 9160 400 {}
+N 9160 -240 9180 -240 {}
+N 9180 -240 9180 400 {}
+N 9120 -420 9080 -420 {}
+N 9080 -420 9080 -240 {}
+N 9080 -240 9120 -240 {}
+N 8960 -330 9080 -330 {}
+N 9160 -330 9260 -330 {}
+C {lab_pin.sym} 9260 -330 0 1 {name=l138 lab=wd}
