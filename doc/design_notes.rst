@@ -1350,3 +1350,152 @@ loop without gain, noise.sp prints vout_uv only when the gain at 10 kHz (output 
 density) is within 0.8 to 1.2, and the kick post refuses a record in which rdy is low during the
 kicks. At tt and ss_cold the figures are unchanged (cmfb_loop, noise and cm_kick benches, cells
 extracted).
+
+Repairs of the third cut
+========================
+
+The notes below belong to the repairs of the hold levels, the pair's gm Rs and the wideband noise.
+Unless a note says otherwise, figures come from ``signoff sim signoff/gmc_lpf2.toml BENCH --corner
+CORNER`` with gm_cell and cmfb_amp extracted and the other cells on their schematics, and trial
+netlists were run through scratch configurations that were not kept.
+
+Outputs parked on a floating vcopy
+----------------------------------
+
+In the first cut of wake_hold, vcopy was left floating in PD. It rose with node 1 (to 1.85 V at
+ff_hot), and when PD fell the outputs were switched onto it and the output CM peaked at 1.34 V. vcopy
+is now parked on vref in PD through an lvt 1/0.5 device, and vnode2 at vss.
+
+Hold gates too small for the start-up currents
+----------------------------------------------
+
+The third cut's hold gates (lvt n 2/0.15, p 4/0.35) carry the cells' start-up current, up to about
+150 uA, and dropped up to 100 mV at ss_cold even with ideal sources behind them. They are now 8/0.15
+and 16/0.35.
+
+vref kicked by the sense pairs
+------------------------------
+
+As the cmfb_amp tails start, their sense gates kick vref by about 50 mV either way, and vcopy follows.
+A 2.2 pF MIM on vref brings vref at rdy to within 4.8 mV of its settled level.
+
+Offset of the vcopy amplifier
+-----------------------------
+
+With L = 0.5 mirrors the Vds mismatch of the current-mirror amplifier left vcopy 13 mV under vref.
+The mirrors are L = 1.
+
+Input current from node 1 parked at vss
+---------------------------------------
+
+Parked at vss in PD, node 1 turns gm_fb's pair off and gm_in's pair fully on, and on the wake the
+pair's channel charge (about 0.5 pF a side) came out of the input pins: 12.98 uA at ss_cold and
+19.87 uA at ff_hot (hold_input_ua). Node 1 is now parked on vref with vcopy, which gave 4.50 and 5.03
+uA.
+
+cmc far from its level at rdy
+-----------------------------
+
+In PD each cmfb_amp pulls cmc to vdd, and during the hold cmc slews down only as fast as the
+amplifier's small output current allows once vbn is live. With node 1 and the outputs on vcopy, cmc1
+and cmc2 were still 194 to 238 mV high at rdy at the ss corners, and even ideal node holds gave the
+same, because node 1 sat 20 to 30 mV above vref and the amplifier drove cmc against it. Each cmc is
+now held during the hold on a replica of the level at which cmfb_amp balances (a 144/2 lvt diode on an
+18/1 sink from vbn, twelve times the amplifier's own vbc replica at the same density). The error at
+rdy fell to at most 15.9 mV.
+
+Output dip when the buffer started at rdy
+-----------------------------------------
+
+With every other level held, the output CM still dipped to 0.835 to 0.844 V after rdy, because
+sf_buffer's sinks switched on at rdy and took their current from the held outputs' charge. The
+followers now run from PD falling, their outputs held on vcopy until rdy, and vnode2's replica sinks
+into a res_high_po at the follower's own density, so the follower carries its working current
+before the holds open. The lowest output CM after rdy is 0.874 to 0.891 V.
+
+Model bins of pfet_01v8_lvt
+---------------------------
+
+A pfet_01v8_lvt at L = 0.15 stopped ngspice, because the kit's model has no bin below L = 0.35. Every
+lvt PMOS switch is 0.35 long.
+
+Buffer sinks: a degenerated mirror could not keep its current
+-------------------------------------------------------------
+
+The five 6/1 vbn units a side made most of sf_buffer's wideband noise. Degenerating them (5, 10 and
+20 units with 2.95 to 5.2 kohm) left 24 to 56 uA in all instead of 90, because vbn is fixed and the
+source resistors and body effect take the overdrive, and the buffer's bandwidth fell to 46 to 86 MHz.
+The sinks are now res_high_po 1.41/84 to the sink switches (45 uA a side at 0.9 V, 4kT/R about a tenth
+of the mirror's channel noise). The first length, 78 um, gave 97.4 uA. The resistor's conductance
+lowers the buffer's gain from 0.843 to 0.799, and the HD3 at ss_cold moved from -50.79 to -50.49 dBc
+with it on the old bias.
+
+Offset spread after the dummy strips
+------------------------------------
+
+With the dummy strips beside the degeneration halves the offset row's 3 sigma rose from 8.1 to 9.55
+mV at tt over the same 30 seeds. The old buffer on the new layout gives 9.55 mV, and the old layout
+8.12 mV, so the buffer is not the cause. The extracted netlist holds two more devices, and we believe
+the fixed-seed draws fall on different devices. We did not prove this further.
+
+rdy on the bias overshoot and the settled-current detector
+----------------------------------------------------------
+
+The third cut's ready timer rose 0.30 to 0.51 us after PD fell, while the reference was up to 24%
+above its live value. The detector that replaced it compares the two laws of the beta multiplier at
+the same loop_n, so it needs no clock and no stored reference: a copy of the M2 branch (M_rb on R_B)
+against copies of M1 scaled 6% up and 4% down. It was built in steps, and each step met a failure:
+
+- With a slow replica diode (20/4 at half scale) the M2 copy lagged loop_n, and both comparators
+  tripped on the rise at 0.74 to 0.85 of the live current. The first fix was a small diode.
+- rdy glitched high for about 40 ns while the loop crossed the band on its way up (tt and
+  ss_cold_lowrc). settled now rises through a dwell of about 0.1 us.
+- An upper threshold of 2% read only 1.2% error at rdy but came 0.1 us later; 4% is kept.
+- The rdy edge couples a 0.3 ns spike of about 5% into the bias supply, which the settling measure
+  read as the start-up time. The startup post takes a 2 ns centred mean.
+- In the first whole run, half of the 30 offset samples never passed the tone: the comparators, at
+  half scale on 10/2 and 15/1 devices, had more mismatch than the 2% and 4% of the band, so rdy never
+  rose. In a startup run with 12 samples at tt, 7 never raised rdy. The comparators now run at full
+  scale on 40/4 PMOS and 31.8/1 and 28.8/1 NMOS devices with the lower threshold at 6%, a watchdog
+  (a 4/4 source on loop_p into a 22 x 22 um MIM) forces rdy 0.75 to 1.2 us after the start-up
+  detector fires, and rdy holds itself until PD, so a disturbed comparator cannot drop it again. In
+  12 samples at tt rdy then always rose, with the reference 0.3 to 5.0% above the sample's own live
+  value (the startup bench's live copy is another instance with its own mismatch, so this figure was
+  taken from each sample's record against its own final current).
+- The first latch held rdy through its own feedback alone, and on the 20 us supply ramp with PD low
+  it powered up set: rdy was high from the first microvolt (vdd_rdy_v read 0 at four corners). The
+  feedback now passes through the start-up detector's sense, so rdy can hold itself only once the
+  loop is live. On the ramp rdy now rises at 0.91 to 1.11 V. In 12 samples at tt rdy rose every time
+  (0.51 to 1.01 us after PD fell), with the reference 0.3 to 4.1% above the sample's own live value.
+
+gm Rs tracking and the cutoff
+-----------------------------
+
+The reference devices of cgm_bias are now 30/1 lvt units, one half-device of a gm_cell side at its
+current density, with R_B at 2.85/39. gm Rs per half is 3.11 to 3.42 over the corners (hd3_headroom,
+schematic) and the pair current at tt rose 14.8%. What is left of the spread comes from the
+pair-to-reference current ratio (1.84 at the ss corners against 1.95 at the ff ones), set by
+gm_cell's tail mirror at low Vds. The cutoff rose with Gm, so every C1 and C2 MIM grew 3.2% in area.
+
+Input current on a wake
+-----------------------
+
+The wake still pulls up to 5.4 uA (20 ns average) of common-mode current from the inputs at tt and
+ff_hot. During the hold gm_in's pair sources sit at 0.68 to 0.72 V because the shared tail has little
+current yet, and when vbp arrives the sources fall to about 0.33 V within 20 ns and the pair's gate
+charge comes out of the input pins as one pulse of 12 to 14 uA. Three attempts, run through scratch
+decks with gm_cell and cmfb_amp extracted:
+
+- An RC low-pass on the vbp line of the four gm_cells (res_high_po 0.35 wide, 32 and 64 um): 3.69
+  uA at tt and 3.44 or 2.74 uA at ff_hot, but the tails were still short when the holds opened at
+  ff_hot, whose rdy comes about 55 ns after vbp settles, and the outputs ran to 1.37 and 1.60 V.
+- The tails fed during the hold from a replica of vbp in wake_hold (a 30/3 lvt diode on a sink from
+  wake_hold's own bias), through a 0.35/64 res_high_po, with 2 pF on vbp: 2.67 uA at tt and 3.07 uA
+  at ff_hot, but at ss_cold the tail bias lagged 0.17 V behind at rdy and the wake took 3.38 us, with
+  the output CM at 1.25 V.
+- The same with the replica's sink split between wake_hold's bias and vbn: ss_cold still failed
+  (output CM 1.26 V, node 1 at 1.60 V).
+
+The row stands in signoff/pending with its best figure. The likely cure is a tail that comes up with
+the reference and not after it, which belongs to gm_cell's tail bias and the next drawing of that
+cell.

@@ -631,9 +631,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 8140 -500 0 0 {name=M_penp1 L=0.15 W=0.84 nf=1 mu
 C {sky130_fd_pr/pfet_01v8.sym} 8300 -500 0 0 {name=M_penp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 8300 -300 0 0 {name=M_penn1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 8300 -180 0 0 {name=M_penn2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {pending = NOT((settled AND notabove) OR wd OR rdy):
-low inside the band or once the watchdog runs out,
-then held low by rdy itself until PD} 8380 -40 0 0 0.2 0.2 {}
+T {pending = NOT((settled AND notabove) OR wd OR (rdy AND sense)):
+low inside the band or once the watchdog runs out, then held low
+by rdy itself until PD. sense keeps the hold from latching at
+power-up, before the start-up detector has fired} 8380 -40 0 0 0.2 0.2 {}
 N 7900 -190 8060 -190 {}
 N 8060 -190 8060 -300 {}
 N 8060 -300 8060 -500 {}
@@ -700,7 +701,18 @@ C {lab_pin.sym} 8420 -240 0 0 {name=l133 lab=wd}
 C {sky130_fd_pr/nfet_01v8.sym} 8560 -240 0 0 {name=M_penn4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 8480 -400 8580 -400 {}
 N 8580 -400 8580 -270 {}
-N 8580 -210 8580 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8560 -180 0 0 {name=M_penn5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 8580 -150 8580 400 {}
+N 8580 -180 8600 -180 {}
+N 8540 -180 8520 -180 {}
+C {lab_pin.sym} 8520 -180 0 0 {name=l142 lab=sense}
+C {sky130_fd_pr/pfet_01v8.sym} 8400 -650 0 0 {name=M_penp5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 8240 -680 8420 -680 {}
+N 8240 -620 8420 -620 {}
+N 8420 -650 8440 -650 {}
+C {lab_pin.sym} 8440 -650 0 1 {name=l143 lab=vdd_timer}
+N 8380 -650 8360 -650 {}
+C {lab_pin.sym} 8360 -650 0 0 {name=l144 lab=sense}
 N 8580 -240 8600 -240 {}
 N 8600 -240 8600 400 {}
 N 8540 -240 8530 -240 {}

@@ -35,8 +35,8 @@ foreach cell $cells
     save @m.xdut.xcore.{$cell}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.{$cell}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   end
 end
-save @m.xdut.xcore.xbuf.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbuf.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xbuf.xm12.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbuf.xm12.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xbuf.xm2.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xcore.xbuf.xm2.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+save @m.xdut.xcore.xbuf.xm10.msky130_fd_pr__nfet_03v3_nvt[vds] @m.xdut.xcore.xbuf.xm10.msky130_fd_pr__nfet_03v3_nvt[vdsat]
 
 tran 0.5n 10u 0 0.5n
 
@@ -111,24 +111,24 @@ end
 print xgin_cascode_mv xgfb_cascode_mv xgint_cascode_mv xgq_cascode_mv
 let gm_cascode_margin_mv = vecmin(margins)
 
-* buffer sinks
+* buffer followers; the sinks are resistors
 let margins = vector(2)
 let index = 0
-foreach dev xm4 xm12
-  let margin = @m.xdut.xcore.xbuf.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbuf.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+foreach dev xm2 xm10
+  let margin = @m.xdut.xcore.xbuf.{$dev}.msky130_fd_pr__nfet_03v3_nvt[vds] - @m.xdut.xcore.xbuf.{$dev}.msky130_fd_pr__nfet_03v3_nvt[vdsat]
   meas tran least min margin from=2u to=10u
   let margins[index] = 1000 * least
   unlet least
   let index = index + 1
 end
-let buffer_sink_margin_mv = vecmin(margins)
+let buffer_follower_margin_mv = vecmin(margins)
 
 * tail Vdsat of the input cell
 meas tran tail_vdsat avg @m.xdut.xcore.xgin.xmt1.msky130_fd_pr__nfet_01v8[vdsat] from=9u to=10u
 let tail_vdsat_mv = 1000 * tail_vdsat
 
 print tail_vdsat_mv
-print gm_tail_margin_mv gm_load_margin_mv gm_trim_margin_mv gm_cascode_margin_mv buffer_sink_margin_mv
+print gm_tail_margin_mv gm_load_margin_mv gm_trim_margin_mv gm_cascode_margin_mv buffer_follower_margin_mv
 
 * pair at rest
 alterparam vamp=0

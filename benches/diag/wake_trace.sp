@@ -1,5 +1,5 @@
 * Wake trace (diagnostic): the output CM, both node CMs, cmc2, cmc1, the bias lines, vref, the hold levels, rdy
-* and the timer ramp through a wake from a long PD and a wake after a 100 ns PD pulse at 6.5 us,
+* and the watchdog ramp through a wake from a long PD and a wake after a 100 ns PD pulse at 6.5 us,
 * with the inputs at 0.9 V and no tone
 .include spice/gmc_lpf2.spice
 
@@ -33,7 +33,7 @@ let vnode2 = v(xdut.xcore.vnode2)
 let vhold1 = v(xdut.xcore.xhold.vh1)
 let vhold2 = v(xdut.xcore.xhold.vh2)
 let rdy = v(xdut.xcore.rdy)
-let ramp = v(xdut.xcore.xbias.ramp)
+let ramp = v(xdut.xcore.xbias.ramp_wd)
 let sense = v(xdut.xcore.xbias.sense)
 meas tran n1_at_rdy find n1cm at=t_rdy
 meas tran n2_at_rdy find n2cm at=t_rdy
