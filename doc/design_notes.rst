@@ -1402,7 +1402,7 @@ and cmc2 were still 194 to 238 mV high at rdy at the ss corners, and even ideal 
 same, because node 1 sat 20 to 30 mV above vref and the amplifier drove cmc against it. Each cmc is
 now held during the hold on a replica of the level at which cmfb_amp balances (a 144/2 lvt diode on an
 18/1 sink from vbn, twelve times the amplifier's own vbc replica at the same density). The error at
-rdy fell to at most 15.9 mV.
+rdy fell to at most 15.7 mV.
 
 Output dip when the buffer started at rdy
 -----------------------------------------
@@ -1411,7 +1411,7 @@ With every other level held, the output CM still dipped to 0.835 to 0.844 V afte
 sf_buffer's sinks switched on at rdy and took their current from the held outputs' charge. The
 followers now run from PD falling, their outputs held on vcopy until rdy, and vnode2's replica sinks
 into a res_high_po at the follower's own density, so the follower carries its working current
-before the holds open. The lowest output CM after rdy is 0.874 to 0.891 V.
+before the holds open. The lowest output CM after rdy is 0.883 to 0.896 V.
 
 Model bins of pfet_01v8_lvt
 ---------------------------
@@ -1480,8 +1480,8 @@ gm_cell's tail mirror at low Vds. The cutoff rose with Gm, so every C1 and C2 MI
 Input current on a wake
 -----------------------
 
-The wake still pulls up to 5.4 uA (20 ns average) of common-mode current from the inputs at tt and
-ff_hot. During the hold gm_in's pair sources sit at 0.68 to 0.72 V because the shared tail has little
+The wake still pulls up to 5.48 uA (20 ns average) of common-mode current from the inputs at tt, and
+over 5 uA at ff_hot and ss_cold_lowrc. During the hold gm_in's pair sources sit at 0.68 to 0.72 V because the shared tail has little
 current yet, and when vbp arrives the sources fall to about 0.33 V within 20 ns and the pair's gate
 charge comes out of the input pins as one pulse of 12 to 14 uA. Three attempts, run through scratch
 decks with gm_cell and cmfb_amp extracted:

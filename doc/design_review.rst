@@ -309,3 +309,109 @@ sf_buffer on their schematics, at the five locked corners.
        re-engages; the CM loop cure of R20.
      - duty bench, own rows wake_duty (at most 1.5 us) and duty_cm_peak (at most 1.2 V), five
        corners
+
+Review of the third cut
+-----------------------
+
+The third cut was read again as at a tape-out review, with traces of the wake on the schematic, and
+the plan for the trim and the fourth-order version was checked against it (R43 to R46). Unless a row
+names another run, the figures in the last column come from ``signoff run signoff/gmc_lpf2.toml`` on
+the repaired circuit (commit a28ce69 and the CI run of the final commit), with gm_cell and cmfb_amp
+extracted and cgm_bias, sf_buffer and wake_hold on their schematics, at the five locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - The holds were not at the working levels. vref fell to 0.03 V when the outputs were switched
+       onto it, vhold rose to 1.13 V under the cells' start-up current, node 2 sat at the input level,
+       cmc1 and cmc2 were about 0.2 V off at rdy, and the output CM fell to 0.635 V after rdy.
+     - serious
+     - A leaf cell wake_hold: vcopy, a unity-gain copy of vref with its own res_high_po bias, holds
+       node 1 and the outputs; vnode2 servoes a native replica of the follower at its density and
+       holds node 2; cmc1 and cmc2 are held on replicas of cmfb_amp's balance level. The followers run
+       from PD falling. All of it is off in PD and after rdy.
+     - wake bench prints vref, node 1, node 2, cmc1 and cmc2 at rdy against the copy that never
+       sleeps; own rows wake_cm_min (0.883 V worst, ss_cold) and rdy_cmc (15.7 mV worst, ff_hot)
+   * - R34
+     - The hold divider pushed 70 to 91 uA of CM current into the input pins on every wake.
+     - serious
+     - Divider removed; the pins carry only the CM sense divider's current. What is left is gm_in's
+       gate charge as its tail comes up, 4.43 to 5.47 uA (20 ns average). Three recorded attempts
+       to cut it broke the wake (design notes).
+     - own row hold_input (at most 5 uA): missed at tt and ff_hot, in signoff/pending with its best
+       figure
+   * - R35
+     - rdy rose on the bias overshoot, up to 24% above the live current.
+     - minor
+     - A settled-current detector that compares the M1 and M2 laws at loop_n, with a dwell, a
+       watchdog for samples whose mismatch shuts its band, and rdy held until PD.
+     - startup prints rdy_bias_pct; own row rdy_bias (0.56 to 4.35%); 12 mismatch samples at tt
+       (design notes)
+   * - R36
+     - On a supply ramp with PD low rdy rose at a low supply.
+     - minor
+     - Documented, not gated: rdy rises at 0.91 to 1.11 V on the 20 us ramp.
+     - startup prints vdd_rdy_v; README
+   * - R37
+     - The pending row said the node-1 loop was positive at DC; the trace shows a right-half-plane
+       pole in the opened loop.
+     - minor
+     - Pending row reworded; cm_loop_trace adds the case with both amplifiers frozen.
+     - cm_loop_trace at five corners (int_least_fraction, frozen_tau_us); signoff/pending
+   * - R38
+     - The pair ran at 1/15 of the reference device's density, so gm Rs fell to 2.48 at ss_cold and
+       HD3 to -50.79 dBc.
+     - serious
+     - Reference devices at the pair's density and length (30/1 lvt units), R_B at 2.85/39, C1 and
+       C2 3.2% larger.
+     - hd3_headroom prints gm Rs (3.11 to 3.42, schematic); own row hd3_design at -55 dBc (-56.12
+       worst, ss_cold)
+   * - R39
+     - The noise figure stopped at 10 MHz while the sampler takes the whole band (213 uV rms at tt to
+       1 GHz).
+     - serious
+     - sf_buffer's mirror sinks replaced by res_high_po sinks, a tenth of their noise current.
+     - noise bench prints vout_wide_uv; own row noise_wide (188.3 uV at tt)
+   * - R40
+     - The kit's res_high_po carries no flicker noise, and the degeneration halves carry DC.
+     - minor
+     - Stated in the noise estimate, with the model files read and no bound from the kit.
+     - doc/noise.txt (``make noise``)
+   * - R41
+     - Dynamic range and IIP3 were quoted without their corner.
+     - minor
+     - Both are quoted with their corner (tt) wherever they appear.
+     - reading README, datasheet and doc/noise.txt
+   * - R42
+     - The degeneration halves had no dummies.
+     - minor
+     - A dummy strip on each side of the two halves, tied to vss.
+     - LVS of ``signoff run signoff/gm_cell.toml``; offset row (9.27 mV at 3 sigma)
+   * - R43
+     - With node 2 held at its working level, the output amplifier's sense switches to node 2 would
+       hold its input 0.13 to 0.26 V off vref through the whole hold.
+     - serious
+     - Sense switches removed; the output amplifier senses outp and outn in every state.
+     - cmfb_loop (output loop 63.4 degrees worst); wake and duty benches
+   * - R44
+     - A trim array defined by its range would move the untrimmed cutoff 1.8% down at code 16.
+     - serious
+     - Open: the array is defined by its code-16 value when the trim is built.
+     - signoff/pending (capacitor_trim)
+   * - R45
+     - The fourth-order version takes the passband loss twice (-0.50 dB at tt).
+     - serious
+     - Open: a budget of about -0.2 dB a biquad when gmc_lpf4 is built.
+     - signoff/pending (gmc_lpf4)
+   * - R46
+     - Splitting Q into the transconductance ratio costs 7 to 13 dB of HD3.
+     - serious
+     - Open: Q by the capacitor ratio, own HD3 row of gmc_lpf4 at -48 dBc.
+     - signoff/pending (gmc_lpf4)
