@@ -219,8 +219,9 @@ The fitted alpha1 are 48.1 to 49.6 uS and alpha3 -13.6 to -14.0 uA/V^3, the buff
 cubic term of -0.0030 V^-2, C1 and C2 4.49 and 2.26 pF per side, and the fitted tau 142 ns. The
 two-tone IIP3 at 1.9 and 2.1 MHz is 3.68 dBV at tt (one tone's rms at the input), from 100 mVpp
 tones with IM3 at -65.5 dBc; it comes from the model fitted at tt and is quoted at tt alone. The
-records of HD3 against level and the two-tone sweep in doc/model_records.txt were made on the third
-cut's fit (`make records`) and were not rerun on this one.
+records of HD3 against level and the two-tone sweep are in doc/model_records.txt (`make records` at
+commit 8f9de91, whose circuits are those of a28ce69). At 800 mVpp the model reads -37.2 dBc against
+-32.9 dBc on the transistors, so the cubic model is optimistic far above the test level.
 
 ## Noise
 
