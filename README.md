@@ -262,7 +262,11 @@ sign-off. `make noise`, `make records` and `make datasheet` write doc/noise.txt,
 doc/model_records.txt and the datasheet with its plots.
 
 CI runs .ci/run, which checks the tools, builds from source, runs `make test` and then `signoff run`
-on each configuration in signoff/, and prints the pending list. {{CITIME}}
+on each configuration in signoff/, and prints the pending list. It took 1111 s (about 19 minutes) on
+an 8-core machine, in the run of commit 8f9de91 on a clean clone with an empty HOME: gm_cell and
+cmfb_amp ended in SIGNOFF PASS, and the filter in SIGNOFF OPEN with only the pending row hold_input
+open. The filter's whole run, its three planted faults and the duty and model benches take the
+longest.
 
 ## Status
 
