@@ -1436,7 +1436,8 @@ Offset spread after the dummy strips
 With the dummy strips beside the degeneration halves the offset row's 3 sigma rose from 8.1 to 9.55
 mV at tt over the same 30 seeds. The old buffer on the new layout gives 9.55 mV, and the old layout
 8.12 mV, so the buffer is not the cause. The extracted netlist holds two more devices, and we believe
-the fixed-seed draws fall on different devices. We did not prove this further.
+the fixed-seed draws fall on different devices. We did not prove this further. The whole run on the
+final circuits, whose bias cell holds more devices again, reads 6.9 mV.
 
 rdy on the bias overshoot and the settled-current detector
 ----------------------------------------------------------
@@ -1499,3 +1500,22 @@ decks with gm_cell and cmfb_amp extracted:
 The row stands in signoff/pending with its best figure. The likely cure is a tail that comes up with
 the reference and not after it, which belongs to gm_cell's tail bias and the next drawing of that
 cell.
+
+Noise runs read as failed
+-------------------------
+
+`make noise` treated every non-zero exit of its signoff runs as a failed simulation. The wideband
+noise row is held at tt alone, but signoff sim judges it at ss_cold and ff_hot too, where the estimate
+reads 157.0 and 217.3 uV, so the ff_hot run exited non-zero and the report was never written. The
+target now ignores the runs' exit status, as it already did for the level run, and the report
+refuses any corner or level that left no figure.
+
+Start-up timing moves with the netlist order
+--------------------------------------------
+
+When the detector was redrawn, a first drawing with the same topology listed its instances in
+another order, and the startup bench at ss_cold moved from t_start 0.5586 to 0.5648 us and t_rdy
+0.6138 to 0.6162 us (tt did not move). The instances now stand in their old order, which gives the
+old figures to the printed digit. The ss_cold start-up figures carry about 1% of numerical noise,
+so any edit that reorders cgm_bias's instances can move them that much.
+

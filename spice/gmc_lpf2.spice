@@ -38,8 +38,8 @@ xhold1nn n1n rdyb vcopy vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int(
 xhold1np n1n rdy vcopy vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
-* C1 per side, 4 x 1.14 pF MIM plus the node's parasitics: f3db 4.726 MHz at tt with gm_cell and
-* cmfb_amp extracted (ac bench), 3.60 to 6.30 MHz over the corners
+* C1 per side, 4 x 1.14 pF MIM plus the node's parasitics: f3db 4.696 MHz at tt with gm_cell and
+* cmfb_amp extracted (signoff run, ac bench), 3.588 to 6.238 MHz over the corners
 xc1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
 xc1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
 xc1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 W=22.97 L=22.97 MF=1
